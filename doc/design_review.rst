@@ -1,0 +1,97 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, from the requirement and the architecture alone.
+Each finding below was worked through a concrete case, and the architecture was changed before design work
+started. The last column names the test or signoff run in this repository that covers the finding. A second
+review of the same documents added findings 11 and 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Capacitor k samples at LO phase 45° + k·90°, so with Q = B1 - B3 the wanted 433.92 MHz tone lands at
+       -2 MHz on I + jQ and a working mixer reads an image rejection of about -36 dB.
+     - serious
+     - Q = B3 - B1 (the Q buffer takes B3 on INP), with the expected sign derived once in the frequency plan.
+     - ``tests/test_measure.py``: a synthetic four-capacitor tone built from the sampling phases reads +2 MHz,
+       and the same with B1 and B3 exchanged reads -2 MHz. Row function_typical of ``signoff/mixer.toml``
+       (bench tone at tt, transistors).
+   * - 2
+     - The buffer's input pair leaves saturation at the hot corners. With g_m held by the constant-g_m cell, the
+       drain voltage rises about 1.4 times from 27 C to 125 C while the threshold falls, and at -25 dBm a tone the
+       drain swing makes the two-tone test measure clipping.
+     - serious
+     - Pair n-well at VDD, moderate inversion, light degeneration, two-tone level -30 dBm, a drain rule that
+       includes both swings, then the hvt device or a lifted common mode if the rule does not close.
+     - Bench tone prints the saturation margin of each input device at rest, and bench twotone at the two-tone
+       peaks, at every corner of ``signoff/mixer.toml``. Rows gain (fast_hot, slow_hot) and iip3 at every corner.
+       The device choice is recorded in the buffer notes.
+   * - 3
+     - Exchanging Q and QB at two NOR gates only swaps two adjacent phases or makes two gates equal, so the
+       planted logic fault costs about 3 dB of gain and may still meet every row.
+     - serious
+     - The fault exchanges the Q and QB nets between divider and phase generator, which makes the phase order
+       1, 0, 3, 2 and mirrors the spectrum.
+     - The fault ``tests/faults/swap_q_qb.patch`` on row function_typical.
+   * - 4
+     - The switch resistance at slow_hot is 1.8 times its tt value, so a 20 ohm switch gives about 36 ohm and an IF
+       pole near 5.4 MHz.
+     - minor
+     - Switch sized for 30 ohm at slow_hot, 66 pF, duty cycle taken at the switch gate above V_tn.
+     - Row bandwidth at every corner, on bench response (whole mixer) and core_response (core alone).
+   * - 5
+     - Non-overlap was checked at the NOR outputs at VDD/2, but a switch conducts from V_tn. Gates that cross at
+       0.85 V tie an I and a Q capacitor through about 140 ohm.
+     - minor
+     - Adjacent switch gates must never both be above 0.3 V.
+     - Bench tone prints overlap_ps (time per LO period that adjacent gates are both above 0.3 V) and each
+       phase's width at every corner.
+   * - 6
+     - The noise budget used the ideal core gain of 1.80 at every corner and left no room for flicker noise, which
+       understated the noise figure at slow_hot by about 1 dB.
+     - minor
+     - Each corner's core gain in the noise formula, buffer budget 3.3 nV/rtHz including flicker.
+     - Not built yet: the model bench (listed in ``signoff/pending``).
+   * - 7
+     - A tenfold switch-width fault crosses the 14 dB noise limit at one corner only, by 0.4 dB.
+     - minor
+     - The planted fault shrinks the switch twentyfold.
+     - Not built yet: the switch-width fault comes with the model (listed in ``signoff/pending``).
+   * - 8
+     - Twelve tones in phase peak at twelve times one tone, close to the two-tone swing.
+     - minor
+     - Schroeder phases on the twelve tones.
+     - Benches response and core_response (``benches/multitone.spice``). The comparison at -40 dBm and -50 dBm
+       has not been run yet.
+   * - 9
+     - The buffer figures did not give their own stated gain, and the core budget left out the IF roll-off at 2 MHz.
+     - minor
+     - New buffer values for 10.7 dB and the roll-off in the gain budget of each corner.
+     - Rows gain_tt to gain_fast_hot and the spread goal of ``signoff/mixer.toml``.
+   * - 10
+     - A 45 minute CI ceiling against a 30 minute aim, and a clocked 10 us start-up ramp of about 40 CPU minutes
+       a corner.
+     - minor
+     - Whole-circuit transients of at most 4 CPU minutes, the start-up bench with the clock static.
+     - Bench startup (static clock). The CPU time of each transient is in its run.log.
+   * - 11
+     - Gain and image rejection are judged only on the schematic core. Drawn L1B and L3B lines 30 ps slower than
+       L0B and L2B would cost 4.7 degrees and miss 30 dB of image rejection, while core_response would still pass.
+     - serious
+     - Once the core is drawn, bench tone runs with the extracted core for the gain, spread and image rejection
+       rows, mismatch samples included.
+     - Not built yet: the switch core has no layout (listed in ``signoff/pending``).
+   * - 12
+     - A start-up path that fires once as VDD ramps leaves the bias cell dead after EN goes low and high, yet a
+       settling time taken from VDD alone still passes.
+     - serious
+     - settle_us is the larger of the settling times from VDD at 90% and from EN rising, both against a running
+       current that must lie in a stated range, and a run that never settles fails.
+     - Bench startup and rows startup, startup_current_low and startup_current_high of ``signoff/mixer.toml``.

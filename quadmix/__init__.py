@@ -1,0 +1,2 @@
+from .raw import Raw, RawError, read
+from .spectrum import MeasureError

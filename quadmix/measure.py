@@ -1,0 +1,124 @@
+import numpy as np
+
+from .spectrum import MeasureError, amplitude, clip, coefficient, fit_tones, mean, on_bin, time_above, time_both_above
+
+SOURCE_OHMS = 50.0
+IF_SEARCH_HZ = 50e6
+
+
+def _baseband(raw, window, quadrature=True):
+    names = ["v(src)", "v(ip)", "v(in)"] + (["v(qp)", "v(qn)"] if quadrature else [])
+    time, vectors = clip(raw.time, [raw[name] for name in names], *window)
+    source, in_phase = vectors[0], vectors[1] - vectors[2]
+    if not quadrature:
+        return time, source, in_phase
+    return time, source, in_phase, vectors[3] - vectors[4]
+
+
+def _db(ratio):
+    return 20 * np.log10(ratio)
+
+
+def _sidebands(time, in_phase, quadrature, frequency):
+    """Coefficients of I + jQ at +f and -f, from those of the real I and Q at +f."""
+    i_coefficient = coefficient(time, in_phase, frequency)
+    q_coefficient = coefficient(time, quadrature, frequency)
+    return i_coefficient + 1j * q_coefficient, np.conj(i_coefficient) + 1j * np.conj(q_coefficient)
+
+
+def tone(raw, lo, rf, window, gates=None, vtn=0.3, vdd=None):
+    time, source, in_phase, quadrature = _baseband(raw, window)
+    span = time[-1] - time[0]
+    intermediate = rf - lo
+    on_bin(intermediate, span)
+
+    # strongest component of I + jQ, DC and LO ripple excluded
+    bins = np.arange(1, int(np.floor(IF_SEARCH_HZ * span + 1e-9)) + 1) / span
+    upper, lower = np.transpose([_sidebands(time, in_phase, quadrature, f) for f in bins])
+    magnitudes = np.abs(np.concatenate((upper, lower)))
+    strongest = np.concatenate((bins, -bins))[np.argmax(magnitudes)]
+
+    open_circuit = fit_tones(time, source, [rf])[0]
+    wanted, image = _sidebands(time, in_phase, quadrature, intermediate)
+    figures = {
+        "if_mhz": strongest / 1e6,
+        "gain_db": _db(amplitude(time, in_phase, intermediate) / open_circuit),
+        "irr_db": _db(abs(wanted) / abs(image)),
+    }
+
+    # supply power, ngspice gives a supplying source negative current
+    supply_time, (supply, current) = clip(raw.time, [raw["v(vdd)"], raw["i(vsup)"]], *window)
+    figures["power_mw"] = -mean(supply_time, supply, current) * 1e3
+    figures["vopen_mv"] = open_circuit * 1e3
+
+    if gates:
+        gate_time, (supply, *phases) = clip(raw.time, [raw["v(vdd)"]] + [raw[name] for name in gates], *window)
+        if vdd is None:
+            vdd = mean(gate_time, supply)
+        periods = span * lo
+        overlaps = [time_both_above(gate_time, phases[k], phases[(k + 1) % 4], vtn) for k in range(4)]
+        figures["overlap_ps"] = max(overlaps) / periods * 1e12
+        for k, phase in enumerate(phases):
+            figures[f"phase{k}_width_ps"] = time_above(gate_time, phase, vdd / 2) / periods * 1e12
+            figures[f"phase{k}_duty"] = time_above(gate_time, phase, vtn) / span
+    return figures
+
+
+def one_pole(frequency, gain, pole):
+    return gain / np.sqrt(1 + (frequency / pole) ** 2)
+
+
+def response(raw, lo, offsets, window):
+    time, source, in_phase = _baseband(raw, window, quadrature=False)
+    offsets = np.asarray(offsets, dtype=float)
+    sources = fit_tones(time, source, lo + offsets)
+    gains = np.array([amplitude(time, in_phase, f) for f in offsets]) / sources
+    figures = {f"gain{offset / 1e6:g}_db".replace(".", "p"): _db(gain) for offset, gain in zip(offsets, gains)}
+
+    # one-pole fit, started from the straight line 1/gain^2 = a + b f^2
+    from scipy.optimize import curve_fit
+
+    slope, intercept = np.polyfit(offsets**2, 1 / gains**2, 1)
+    if slope > 0 and intercept > 0:
+        start = [1 / np.sqrt(intercept), np.sqrt(intercept / slope)]
+    else:
+        start = [gains[0], offsets[-1]]
+    try:
+        (flat, pole), _ = curve_fit(one_pole, offsets, gains, p0=start)
+    except RuntimeError as error:
+        raise MeasureError(f"one-pole fit failed: {error}") from None
+    pole = abs(pole)
+
+    # first crossing of 3 dB below the fitted flat gain
+    limit = _db(flat) - 3
+    gains_db = _db(gains)
+    below = np.flatnonzero(gains_db < limit)
+    if below.size:
+        k = below[0]
+        f_left, g_left = (offsets[k - 1], gains_db[k - 1]) if k else (0.0, _db(flat))
+        corner = f_left + (offsets[k] - f_left) * (g_left - limit) / (g_left - gains_db[k])
+    else:
+        corner = pole
+    figures["f3db_mhz"] = corner / 1e6
+    figures["f3db_fit_mhz"] = pole / 1e6
+    return figures
+
+
+def twotone(raw, lo, offsets, window):
+    time, source, in_phase = _baseband(raw, window, quadrature=False)
+    first, second = offsets
+    low, high = 2 * first - second, 2 * second - first
+    if low <= 0 or high <= 0:
+        raise MeasureError(f"IM3 products at {low:g} Hz and {high:g} Hz must both be above DC")
+
+    level = np.mean(fit_tones(time, source, [lo + first, lo + second]))
+    pin = 10 * np.log10(level**2 / (8 * SOURCE_OHMS) / 1e-3)
+    fundamental = np.mean([_db(amplitude(time, in_phase, f)) for f in (first, second)])
+    im3_low = _db(amplitude(time, in_phase, low)) - fundamental
+    im3_high = _db(amplitude(time, in_phase, high)) - fundamental
+    return {
+        "pin_dbm": pin,
+        "im3_low_dbc": im3_low,
+        "im3_high_dbc": im3_high,
+        "iip3_dbm": min(pin - im3_low / 2, pin - im3_high / 2),
+    }

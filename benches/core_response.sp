@@ -22,11 +22,11 @@ rsrc src rf 50
 * B0 and B2 make I, B3 and B1 make Q
 xdut rf l0b l1b l2b l3b ip qn in qp vdd 0 switch_core
 
-* input capacitance of the buffers
-cip ip 0 0.2p
-cin in 0 0.2p
-cqp qp 0 0.2p
-cqn qn 0 0.2p
+* gate capacitance of the buffer input devices (1.3 pF to 1.5 pF over the corners)
+cip ip 0 1.4p
+cin in 0 1.4p
+cqp qp 0 1.4p
+cqn qn 0 1.4p
 
 .save v(src) v(ip) v(in) v(qp) v(qn)
 

@@ -8,9 +8,14 @@ vrf2 s1 0 sin(0 20m {flo+3meg})
 
 .save v(src) v(ip) v(in) v(qp) v(qn)
 
+* buffer input devices: gates, and thresholds for the saturation margin (drains are the outputs)
+.save v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+.save @m.xdut.xbufi.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufi.xm2.msky130_fd_pr__pfet_01v8[vth]
+.save @m.xdut.xbufq.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm2.msky130_fd_pr__pfet_01v8[vth]
+
 .control
 tran 5p 1.5u 0 20p
-write twotone.raw v(src) v(ip) v(in) v(qp) v(qn)
+write twotone.raw v(src) v(ip) v(in) v(qp) v(qn) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) @m.xdut.xbufi.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufi.xm2.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm2.msky130_fd_pr__pfet_01v8[vth]
 rusage time
 .endc
 .end

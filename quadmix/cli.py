@@ -9,6 +9,17 @@ from . import measure, startup
 from .raw import read
 
 
+# the buffer input devices of the top level: label, gate, drain and threshold vectors
+# (the I buffer takes B0 on INP and B2 on INN, the Q buffer B3 on INP and B1 on INN; XM1's drain is OUTN)
+_PFET = "msky130_fd_pr__pfet_01v8[vth]"
+BUFFER_DEVICES = [
+    ("i_inp", "v(xdut.b0)", "v(in)", f"@m.xdut.xbufi.xm1.{_PFET}"),
+    ("i_inn", "v(xdut.b2)", "v(ip)", f"@m.xdut.xbufi.xm2.{_PFET}"),
+    ("q_inp", "v(xdut.b3)", "v(qn)", f"@m.xdut.xbufq.xm1.{_PFET}"),
+    ("q_inn", "v(xdut.b1)", "v(qp)", f"@m.xdut.xbufq.xm2.{_PFET}"),
+]
+
+
 def _numbers(text):
     return [float(item) for item in text.split(",") if item.strip()]
 
@@ -24,6 +35,8 @@ def _parser():
     parser.add_argument("--gates", help="tone: the four switch gate vectors, phases 0 to 3, comma separated")
     parser.add_argument("--vtn", type=float, default=0.3, help="tone: switch threshold in V")
     parser.add_argument("--vdd", type=float, help="tone: supply in V (default the mean of v(vdd))")
+    parser.add_argument("--margins", action="store_true",
+                        help="tone, twotone: saturation margin of each buffer input device (needs its vectors)")
     return parser
 
 
@@ -42,7 +55,12 @@ def figures(args):
             gates = [name.strip() for name in args.gates.split(",")]
             if len(gates) != 4:
                 raise ValueError(f"--gates needs four vectors, got {len(gates)}")
-        return measure.tone(raw, args.lo, args.rf, args.window, gates, args.vtn, args.vdd)
+        results = measure.tone(raw, args.lo, args.rf, args.window, gates, args.vtn, args.vdd)
+        if args.margins:
+            results.update(measure.saturation_margins(raw, BUFFER_DEVICES, args.window))
+        return results
+    if args.margins and args.bench not in ("tone", "twotone"):
+        raise ValueError("--margins is for tone and twotone")
     if args.bench == "startup":
         return startup.startup(raw)
     if args.bench == "response":
@@ -51,7 +69,10 @@ def figures(args):
     tones = args.tones or [2e6, 3e6]
     if len(tones) != 2:
         raise ValueError(f"twotone needs two tones, got {len(tones)}")
-    return measure.twotone(raw, args.lo, tones, args.window)
+    results = measure.twotone(raw, args.lo, tones, args.window)
+    if args.margins:
+        results.update(measure.saturation_margins(raw, BUFFER_DEVICES, args.window))
+    return results
 
 
 def main(argv=None):

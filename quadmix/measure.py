@@ -122,3 +122,17 @@ def twotone(raw, lo, offsets, window):
         "im3_high_dbc": im3_high,
         "iip3_dbm": min(pin - im3_low / 2, pin - im3_high / 2),
     }
+
+
+def saturation_margins(raw, devices, window):
+    """Smallest gate voltage plus threshold magnitude minus drain voltage of each PMOS over the window.
+
+    devices: (label, gate vector, drain vector, threshold vector). A PMOS stays saturated while its drain
+    lies below V_G + |V_th|, so a positive margin is headroom and a negative one is triode.
+    """
+    figures = {}
+    for label, gate, drain, threshold in devices:
+        _, (vg, vd, vth) = clip(raw.time, [raw[gate], raw[drain], raw[threshold]], *window)
+        figures[f"sat_margin_{label}_mv"] = float(np.min(vg + np.abs(vth) - vd)) * 1e3
+    figures["sat_margin_min_mv"] = min(figures.values())
+    return figures

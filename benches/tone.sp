@@ -13,9 +13,13 @@ vrf src 0 sin(0 6.3246m 433.92meg)
 .save @m.xdut.xbufi.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufi.xm2.msky130_fd_pr__pfet_01v8[vth]
 .save @m.xdut.xbufq.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm2.msky130_fd_pr__pfet_01v8[vth]
 
+* bias: gate line, reference and the two tail currents
+.save v(xdut.vbp) @m.xdut.xbias.xm1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xbufi.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufq.xm3.msky130_fd_pr__pfet_01v8[id]
+
 .control
 tran 5p 1.5u 0 20p
-write tone.raw v(src) v(ip) v(in) v(qp) v(qn) v(vdd) i(vsup) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) @m.xdut.xbufi.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufi.xm2.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm2.msky130_fd_pr__pfet_01v8[vth]
+write tone.raw v(src) v(ip) v(in) v(qp) v(qn) v(vdd) i(vsup) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) @m.xdut.xbufi.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufi.xm2.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm2.msky130_fd_pr__pfet_01v8[vth] v(xdut.vbp) @m.xdut.xbias.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufi.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufq.xm3.msky130_fd_pr__pfet_01v8[id]
 rusage time
 .endc
 .end

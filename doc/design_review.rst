@@ -20,9 +20,9 @@ review of the same documents added findings 11 and 12.
        -2 MHz on I + jQ and a working mixer reads an image rejection of about -36 dB.
      - serious
      - Q = B3 - B1 (the Q buffer takes B3 on INP), with the expected sign derived once in the frequency plan.
-     - ``tests/test_measure.py``: a synthetic four-capacitor tone built from the sampling phases reads +2 MHz,
-       and the same with B1 and B3 exchanged reads -2 MHz. Row function_typical of ``signoff/mixer.toml``
-       (bench tone at tt, transistors).
+     - ``tests/test_tone.py``: a synthetic four-capacitor tone built from the sampling phases reads +2 MHz,
+       and the same with B1 and B3 exchanged reads -2 MHz with a negative image rejection. Row
+       function_typical of ``signoff/mixer.toml`` (bench tone at tt, transistors), met at 2 MHz.
    * - 2
      - The buffer's input pair leaves saturation at the hot corners. With g_m held by the constant-g_m cell, the
        drain voltage rises about 1.4 times from 27 C to 125 C while the threshold falls, and at -25 dBm a tone the
@@ -30,16 +30,18 @@ review of the same documents added findings 11 and 12.
      - serious
      - Pair n-well at VDD, moderate inversion, light degeneration, two-tone level -30 dBm, a drain rule that
        includes both swings, then the hvt device or a lifted common mode if the rule does not close.
-     - Bench tone prints the saturation margin of each input device at rest, and bench twotone at the two-tone
-       peaks, at every corner of ``signoff/mixer.toml``. Rows gain (fast_hot, slow_hot) and iip3 at every corner.
-       The device choice is recorded in the buffer notes.
+     - Bench tone prints the saturation margin of each input device at rest (sat_margin_*_mv, 503 mV at least,
+       at fast_hot), and bench twotone at the two-tone peaks (383 mV at least, at fast_hot), at every corner of
+       ``signoff/mixer.toml``. Rows gain (fast_hot, slow_hot) and iip3 at every corner. The device choice is
+       recorded in the buffer notes.
    * - 3
      - Exchanging Q and QB at two NOR gates only swaps two adjacent phases or makes two gates equal, so the
        planted logic fault costs about 3 dB of gain and may still meet every row.
      - serious
      - The fault exchanges the Q and QB nets between divider and phase generator, which makes the phase order
        1, 0, 3, 2 and mirrors the spectrum.
-     - The fault ``tests/faults/swap_q_qb.patch`` on row function_typical.
+     - The fault ``tests/faults/swap_q_qb.patch`` on row function_typical, caught in the faults check of
+       ``signoff/mixer.toml``.
    * - 4
      - The switch resistance at slow_hot is 1.8 times its tt value, so a 20 ohm switch gives about 36 ohm and an IF
        pole near 5.4 MHz.
@@ -69,7 +71,7 @@ review of the same documents added findings 11 and 12.
      - minor
      - Schroeder phases on the twelve tones.
      - Benches response and core_response (``benches/multitone.spice``). The comparison at -40 dBm and -50 dBm
-       has not been run yet.
+       has not been run yet (listed in ``signoff/pending``).
    * - 9
      - The buffer figures did not give their own stated gain, and the core budget left out the IF roll-off at 2 MHz.
      - minor
@@ -95,3 +97,6 @@ review of the same documents added findings 11 and 12.
      - settle_us is the larger of the settling times from VDD at 90% and from EN rising, both against a running
        current that must lie in a stated range, and a run that never settles fails.
      - Bench startup and rows startup, startup_current_low and startup_current_high of ``signoff/mixer.toml``.
+       The cell restarts after EN at every corner (settled currents after VDD and after EN agree within 0.02%).
+       The fixed current range of the two own rows is narrower than the designed corner spread (1.45 mA at
+       slow_cold, 3.09 mA at fast_hot), so both rows stand unmet in ``signoff/pending``.

@@ -29,7 +29,36 @@ biased by a constant-g_m cell built on the same resistor, set the gain by a resi
 
 ## Results
 
-RESULTS
+All figures are from `signoff run signoff/mixer.toml` and `signoff run signoff/switch_core.toml` on the schematic
+netlists of the six cells (no layout is drawn yet), ngspice 45 transient at reltol = 1e-3. The image rejection
+of each corner is that of identical paths. The row is judged on 20 fixed-seed mismatch samples at tt.
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| IF of a 433.92 MHz tone on I + jQ (MHz) | 1.9 to 2.1 | 2.0 | 2.0 | 2.0 | 2.0 | 2.0 |
+| Conversion gain, source open-circuit voltage to differential I (dB) | ≥ 12 | 15.76 | 15.54 | 15.24 | 15.95 | 15.62 |
+| Image rejection, identical paths (dB) | | 66.6 | 58.9 | 70.9 | 60.8 | 69.9 |
+| Image rejection, worst of 20 mismatch samples (dB) | ≥ 30 (stretch 40) | 38.7 | | | | |
+| -3 dB IF bandwidth, whole mixer (MHz) | ≥ 5 | 7.62 | 5.73 | 5.43 | 9.89 | 8.73 |
+| -3 dB IF bandwidth, switch core alone (MHz) | ≥ 5 | 7.54 | 6.44 | 5.87 | 9.28 | 8.51 |
+| In-band IIP3, available power (dBm) | ≥ -12 | -6.24 | -8.91 | -4.34 | -8.49 | -5.76 |
+| Power with LO and RF applied (mW) | ≤ 8 at tt | 5.51 | 3.58 | 4.82 | 6.14 | 8.31 |
+| Start-up, bias within 5% (µs) | ≤ 10 | 0.63 | 0.87 | 0.36 | 0.39 | 0.35 |
+| SSB noise figure (dB) | ≤ 14 (stretch 11) | not built | | | | |
+| Model conversion gain against transistors (dB) | ≤ 1 | not built | | | | |
+
+The gain spread over the corners is 0.71 dB (limit 3 dB). Figures printed with no row:
+
+| Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Adjacent switch gates both above 0.3 V (ps a period) | 0 | 0 | 0 | 0 | 0 |
+| Switch gate pulse width at VDD/2 (ps) | 507 | 437 | 476 | 528 | 525 |
+| Saturation margin of the buffer input devices at rest, tone (mV) | 716 | 884 | 511 | 883 | 504 |
+| Saturation margin at the two-tone peaks (mV) | 599 | 777 | 398 | 762 | 383 |
+| VDD current with EN low, clock static (µA) | 0.08 | 0.04 | 0.36 | 0.15 | 17.4 |
+
+The saturation margin is V_G + |V_th| - V_D, the smallest of the four input devices over the measurement window.
+The power at fast_hot is above 8 mW, and the specification gives its power limit at tt only.
 
 ## Ports
 
@@ -72,4 +101,14 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 
 ## Pending
 
-PENDING
+signoff/pending holds every open item, and CI prints it. In short:
+
+- The model of errors and noise is not built, so the noise figure and the model's agreement with the transistors are
+  not measured, and the switch-width fault that acts on the model does not exist yet.
+- The switch core is not drawn, so its DRC, LVS and extracted resimulation, the layout fault and the gain and image
+  rejection with the extracted core are open. Its bandwidth row is met on the schematic.
+- The start-up fault, the datasheet, the runs at the crossings of the specification's ranges and the multitone level
+  comparison are not built or run yet.
+- Two own start-up rows hold the running current to 1.5 mA to 3.0 mA, which is narrower than the designed corner
+  spread (1.45 mA at slow_cold, 3.09 mA at fast_hot), so they stand unmet.
+- The 40 dB stretch image rejection is missed by one of the 20 mismatch samples (38.7 dB).

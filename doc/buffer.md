@@ -43,7 +43,7 @@ The bias cell (cell bias) is a pfet beta multiplier. The reference XM1 is diode 
 | XM8 | pfet_01v8 | W = 0.42 µm, L = 8 µm | start-up, weak pull-up of XS while EN is high |
 | XM9 | nfet_01v8 | W = 4 µm, L = 1 µm | start-up, pulls XS low once VN is up |
 | XM14 | nfet_01v8 | W = 0.5 µm, L = 0.15 µm | start-up, holds XS low while EN is low |
-| XM7 | nfet_01v8 | W = 1 µm, L = 1 µm | start-up injector, pulls VBP down while XS is high |
+| XM7 | nfet_01v8 | W = 4 µm, L = 0.5 µm | start-up injector, pulls VBP and its tail gates down while XS is high |
 
 While EN is low, XM12 and XM13 hold the loop in its zero-current state and XM14 holds XS low. When EN rises (or VDD ramps up with EN tied to it), XM8 lifts XS, XM7 pulls VBP down, both branches conduct, VN rises and XM9 pulls XS back to about 10 mV, which turns XM7 off. The start-up therefore fires at every rising edge of EN and not only on the supply ramp. With XM7 removed, the cell stays at zero current after the VDD ramp and after EN rises at all five corners (reference current below 5 pA), so removing the start-up path is a real fault.
 
@@ -82,15 +82,27 @@ Each figure below is from a scratch testbench, run with `signoff sim` on the sch
 | Output pole (MHz) | dc | 189 | 168 | 157 | 230 | 215 |
 | Input noise at 2 MHz (nV/rtHz) | dc | 2.84 | 2.66 | 3.67 | 2.27 | 3.17 |
 | Gate capacitance of XM1 (pF) | dc | 1.42 | 1.49 | 1.32 | 1.52 | 1.35 |
-| Settling after VDD reaches 90% (µs) | startup | < 0 | 0.41 | 0.20 | < 0 | < 0 |
-| Settling after EN rises (µs) | startup | 0.89 | 1.01 | 1.32 | 0.57 | 0.86 |
 | Reference current without XM7 (A) | nostart | 3e-19 | 2e-24 | 1e-15 | 5e-24 | 4e-15 |
 
-The margin is the same for all four input devices because the two buffers and both sides are identical at rest. Settling is the last time the reference current leaves ±5% of its final value, counted from VDD at 90% (9 µs) or from the EN edge, and "< 0" means the current was already within 5% before VDD reached 90%. The gain spread over the corners is 0.55 dB (10.37 dB to 10.92 dB). The noise includes flicker, and the res_high_po resistors contribute (R_L alone gives 2.9 nV/rtHz at the output at tt). The output pole is lower than the R_L·1 pF estimate because of the pair's drain junction and gate-drain capacitance, and it costs under 0.01 dB and 0.8 degrees at 2 MHz.
+The margin is the same for all four input devices because the two buffers and both sides are identical at rest. The settling times of this deck were read with the first injector (XM7 at 1 µm by 1 µm), which took 0.57 µs to 1.32 µs after EN rising and was replaced (see the design notes). The settling of the present cell is that of the mixer's startup bench, below. The gain spread over the corners is 0.55 dB (10.37 dB to 10.92 dB). The noise includes flicker, and the res_high_po resistors contribute (R_L alone gives 2.9 nV/rtHz at the output at tt). The output pole is lower than the R_L·1 pF estimate because of the pair's drain junction and gate-drain capacitance, and it costs under 0.01 dB and 0.8 degrees at 2 MHz.
 
 A transient can read a pfet's threshold at every time point with `.save @m.PATH.xm1.msky130_fd_pr__pfet_01v8[vth]`, for example `.save @m.xdut.xbuf.xm1.msky130_fd_pr__pfet_01v8[vth]`. In ngspice 45 the vector appears under exactly that name, in lower case, and the kit's pfet returns a positive value (|Vth|). It was run in startup.sp on @m.xi.xm1.msky130_fd_pr__pfet_01v8[vth].
 
 The crossing of slow transistors with low resistors and of fast transistors at low supply was not run. The mismatch of the two buffers' gain was not run.
+
+## Start-up in the mixer
+
+The startup bench of the mixer configuration ramps VDD over 10 µs with EN following it, takes EN low at 25 µs and high at 30 µs, and holds the clock static. Settling is the last time the VDD current leaves ±5% of its final value, counted from VDD at 90% or from the EN edge (0 means it was already inside before VDD reached 90%). The figures are from `signoff run signoff/mixer.toml` on the schematic netlists.
+
+| Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Settling after VDD reaches 90% (µs) | 0 | 0.03 | 0 | 0 | 0 |
+| Settling after EN rises (µs) | 0.63 | 0.87 | 0.36 | 0.39 | 0.35 |
+| VDD current after the VDD ramp (mA) | 2.157 | 1.447 | 2.158 | 2.104 | 3.091 |
+| VDD current after EN rises again (mA) | 2.158 | 1.447 | 2.158 | 2.104 | 3.091 |
+| VDD current, EN low (µA) | 0.08 | 0.04 | 0.36 | 0.15 | 17.4 |
+
+The stronger injector pulls VBP below its final value, so in the tone bench at tt the tails peak at about three times their current some 65 ns after EN, and the loop brings them within 5% about 0.4 µs after EN (see the waveform notes).
 
 ## Open items
 

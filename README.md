@@ -43,7 +43,7 @@ of each corner is that of identical paths. The row is judged on 20 fixed-seed mi
 | -3 dB IF bandwidth, switch core alone (MHz) | ≥ 5 | 7.54 | 6.44 | 5.87 | 9.28 | 8.51 |
 | In-band IIP3, available power (dBm) | ≥ -12 | -6.24 | -8.91 | -4.34 | -8.49 | -5.76 |
 | Power with LO and RF applied (mW) | ≤ 8 at tt | 5.51 | 3.58 | 4.82 | 6.14 | 8.31 |
-| Start-up, bias within 5% (µs) | ≤ 10 | 0.63 | 0.87 | 0.36 | 0.39 | 0.35 |
+| Start-up, VDD current within 5% of its final value after VDD at 90% and after EN (µs) | ≤ 10 | 0.63 | 0.87 | 0.36 | 0.39 | 0.35 |
 | SSB noise figure (dB) | ≤ 14 (stretch 11) | not built | | | | |
 | Model conversion gain against transistors (dB) | ≤ 1 | not built | | | | |
 
@@ -97,7 +97,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | quadmix/ | raw-file reader and the FFT, response, two-tone and start-up measurements |
 | signoff/ | configurations, the copies of the locked limits, and the pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
-| doc/ | design review table, cell notes, design notes |
+| doc/ | design review table, cell notes, design notes, waveform notes, plots and the script that draws them (doc/plots) |
 
 ## Pending
 

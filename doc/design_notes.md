@@ -50,3 +50,10 @@ architecture's budget (Budgets, Conversion gain). The core gain is higher than s
 the non-overlap gaps shorten each switch's conduction window to a duty of about 0.235, and the window average over
 a duty D gives sin(πD)/(πD), 0.911 at D = 0.235. The core alone reads 5.21 dB at 1 MHz, which matches
 20·log(2·0.911) = 5.21 dB. The gain is thus expected and not a measurement error.
+
+**Raw-file reader.** The measurement package reads ngspice's raw files with its own reader of about 140 lines. The
+PyPI readers were looked up in their issue trackers and not installed. spicelib's RawRead is built around LTspice's
+dialect and has misread ngspice files with more than one plot ("ReadRaw function bytes error", spicelib issue 115),
+and ltspice (ltspice_pytool) needs ngspice's double-precision values declared by hand before it parses. The own
+reader takes the binary and the ASCII layout, checks the data against the header's point count, and fails on a
+missing, cut or garbled file.

@@ -108,7 +108,7 @@ The stronger injector pulls VBP below its final value, so in the tone bench at t
 
 The input noise is 3.67 nV/rtHz at slow_hot and 3.17 nV/rtHz at fast_hot. Both are within the 3.8 nV/rtHz that the Architecture's noise estimate (Budgets, Noise) assumes at slow_hot, but above the 3.3 nV/rtHz that holds at tt. The tail is large (5175 µm by 1 µm), so VBP carries about 50 pF of gate capacitance (22 pF per tail at tt), which the layout must allow for.
 
-## Design issues met
+## Design failures met
 
 **Pins drawn on one point.** The first bias sheet placed the VDD and VSS pins at the same coordinates, which shorted them, and xschem exited with code 10 and no message. The pins were moved apart.
 

@@ -41,6 +41,8 @@ def _parser():
 
 
 def figures(args):
+    if args.margins and args.bench not in ("tone", "twotone"):
+        raise ValueError("--margins is for tone and twotone")
     if args.raw:
         path = args.raw
     elif os.environ.get("SIGNOFF_DIR"):
@@ -49,6 +51,11 @@ def figures(args):
         raise ValueError("no --raw given and SIGNOFF_DIR is not set")
     raw = read(path)
 
+    if args.bench == "startup":
+        return startup.startup(raw)
+    if args.bench == "response":
+        tones = args.tones or [k * 1e6 for k in range(1, 13)]
+        return measure.response(raw, args.lo, tones, args.window)
     if args.bench == "tone":
         gates = None
         if args.gates:
@@ -56,20 +63,11 @@ def figures(args):
             if len(gates) != 4:
                 raise ValueError(f"--gates needs four vectors, got {len(gates)}")
         results = measure.tone(raw, args.lo, args.rf, args.window, gates, args.vtn, args.vdd)
-        if args.margins:
-            results.update(measure.saturation_margins(raw, BUFFER_DEVICES, args.window))
-        return results
-    if args.margins and args.bench not in ("tone", "twotone"):
-        raise ValueError("--margins is for tone and twotone")
-    if args.bench == "startup":
-        return startup.startup(raw)
-    if args.bench == "response":
-        tones = args.tones or [k * 1e6 for k in range(1, 13)]
-        return measure.response(raw, args.lo, tones, args.window)
-    tones = args.tones or [2e6, 3e6]
-    if len(tones) != 2:
-        raise ValueError(f"twotone needs two tones, got {len(tones)}")
-    results = measure.twotone(raw, args.lo, tones, args.window)
+    else:
+        tones = args.tones or [2e6, 3e6]
+        if len(tones) != 2:
+            raise ValueError(f"twotone needs two tones, got {len(tones)}")
+        results = measure.twotone(raw, args.lo, tones, args.window)
     if args.margins:
         results.update(measure.saturation_margins(raw, BUFFER_DEVICES, args.window))
     return results

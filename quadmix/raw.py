@@ -52,6 +52,14 @@ def _count(header, key, path):
         raise RawError(f"{path}: {key!r} is not a count: {text!r}") from None
 
 
+def _line(blob, position, path, missing):
+    """The text line that starts at position, and the position after it."""
+    end = blob.find(b"\n", position)
+    if end < 0:
+        raise RawError(f"{path}: {missing}")
+    return blob[position:end].decode("latin-1"), end + 1
+
+
 def read(path):
     path = os.fspath(path)
     try:
@@ -64,11 +72,8 @@ def read(path):
     header = {}
     position = 0
     while True:
-        end = blob.find(b"\n", position)
-        if end < 0:
-            raise RawError(f"{path}: header ends before 'Variables:'")
-        line = blob[position:end].decode("latin-1").strip()
-        position = end + 1
+        line, position = _line(blob, position, path, "header ends before 'Variables:'")
+        line = line.strip()
         if not line:
             continue
         key, colon, value = line.partition(":")
@@ -93,11 +98,8 @@ def read(path):
     # variable table
     names = []
     while len(names) < variables:
-        end = blob.find(b"\n", position)
-        if end < 0:
-            raise RawError(f"{path}: variable table is cut short")
-        fields = blob[position:end].decode("latin-1").split()
-        position = end + 1
+        line, position = _line(blob, position, path, "variable table is cut short")
+        fields = line.split()
         if not fields:
             continue
         if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
@@ -106,11 +108,8 @@ def read(path):
 
     # data section
     while True:
-        end = blob.find(b"\n", position)
-        if end < 0:
-            raise RawError(f"{path}: no 'Binary:' or 'Values:' line")
-        line = blob[position:end].decode("latin-1").strip().lower()
-        position = end + 1
+        line, position = _line(blob, position, path, "no 'Binary:' or 'Values:' line")
+        line = line.strip().lower()
         if line:
             break
     size = variables * points

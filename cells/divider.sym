@@ -37,4 +37,3 @@ B 5 -102.5 87.5 -97.5 92.5 {name=VSS dir=inout}
 T {VSS} -75 84 0 0 0.2 0.2 {}
 T {@symname} 0 -30 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -50 0 0 0.2 0.2 {hcenter=true}
-T {written by cells/draft/lo_chain.py, edit the script and run it again} 0 120 0 0 0.1 0.1 {hcenter=true}

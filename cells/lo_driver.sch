@@ -4,14 +4,62 @@ K {}
 V {}
 S {}
 E {}
-T {three tapered inverters, Y is active low for the core's last inverter} 0 -900 0 0 0.4 0.4 {}
-T {written by cells/draft/lo_chain.py, edit the script and run it again} 0 -940 0 0 0.25 0.25 {}
-T {the first two stages delay the turn-on edge, so every switch gate is below 0.3 V before the next one rises} 0 -860 0 0 0.3 0.3 {}
-C {ipin.sym} 0 -700 0 0 {name=p1 lab=A}
-C {opin.sym} 120 -700 0 0 {name=p2 lab=Y}
-C {iopin.sym} 240 -700 0 0 {name=p3 lab=VDD}
-C {iopin.sym} 240 -670 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1
+T {three tapered inverters, Y is active low for the core's last inverter} -60 -560 0 0 0.4 0.4 {}
+T {the first two stages delay the turn-on edge, so every switch gate is below 0.3 V before the next one rises} -60 -520 0 0 0.25 0.25 {}
+T {weak pmos, late again} 220 -450 0 0 0.2 0.2 {}
+T {drives the 30 fF wire and the 30u last inverter} 480 -450 0 0 0.2 0.2 {}
+T {weak nmos, late on the rising input} -40 -60 0 0 0.2 0.2 {}
+N -80 -240 -40 -240 {lab=A}
+N -40 -320 -40 -240 {lab=A}
+N -40 -240 -40 -160 {lab=A}
+N -40 -320 -20 -320 {lab=A}
+N -40 -160 -20 -160 {lab=A}
+N 20 -290 20 -240 {lab=X1}
+N 20 -240 20 -190 {lab=X1}
+N 20 -240 120 -240 {lab=X1}
+N 120 -240 220 -240 {lab=X1}
+N 220 -320 220 -240 {lab=X1}
+N 220 -240 220 -160 {lab=X1}
+N 220 -320 240 -320 {lab=X1}
+N 220 -160 240 -160 {lab=X1}
+N 280 -290 280 -240 {lab=X2}
+N 280 -240 280 -190 {lab=X2}
+N 280 -240 380 -240 {lab=X2}
+N 380 -240 480 -240 {lab=X2}
+N 480 -320 480 -240 {lab=X2}
+N 480 -240 480 -160 {lab=X2}
+N 480 -320 500 -320 {lab=X2}
+N 480 -160 500 -160 {lab=X2}
+N 540 -290 540 -240 {lab=Y}
+N 540 -240 540 -190 {lab=Y}
+N 540 -240 680 -240 {lab=Y}
+N -80 -400 620 -400 {lab=VDD}
+N 20 -400 20 -350 {lab=VDD}
+N 280 -400 280 -350 {lab=VDD}
+N 540 -400 540 -350 {lab=VDD}
+N 20 -320 100 -320 {lab=VDD}
+N 100 -320 100 -400 {lab=VDD}
+N 280 -320 360 -320 {lab=VDD}
+N 360 -320 360 -400 {lab=VDD}
+N 540 -320 620 -320 {lab=VDD}
+N 620 -320 620 -400 {lab=VDD}
+N -80 -80 620 -80 {lab=VSS}
+N 20 -130 20 -80 {lab=VSS}
+N 280 -130 280 -80 {lab=VSS}
+N 540 -130 540 -80 {lab=VSS}
+N 20 -160 100 -160 {lab=VSS}
+N 100 -160 100 -80 {lab=VSS}
+N 280 -160 360 -160 {lab=VSS}
+N 360 -160 360 -80 {lab=VSS}
+N 540 -160 620 -160 {lab=VSS}
+N 620 -160 620 -80 {lab=VSS}
+C {ipin.sym} -80 -240 0 0 {name=p1 lab=A}
+C {opin.sym} 680 -240 0 0 {name=p2 lab=Y}
+C {iopin.sym} -80 -400 2 0 {name=p3 lab=VDD}
+C {iopin.sym} -80 -80 2 0 {name=p4 lab=VSS}
+C {lab_wire.sym} 120 -240 0 0 {name=l1 lab=X1}
+C {lab_wire.sym} 380 -240 0 0 {name=l2 lab=X2}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MP1
 W=1.5
 L=0.15
 nf=1
@@ -25,12 +73,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -330 0 0 {name=l lab=VDD}
-C {lab_pin.sym} -20 -300 0 0 {name=l lab=A}
-C {lab_pin.sym} 20 -270 0 0 {name=l lab=X1}
-C {lab_pin.sym} 20 -300 0 0 {name=l lab=VDD}
-T {weak nmos, late on the rising input} 50 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MN1
 W=0.5
 L=0.15
 nf=1
@@ -44,11 +87,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -130 0 0 {name=l lab=X1}
-C {lab_pin.sym} -20 -100 0 0 {name=l lab=A}
-C {lab_pin.sym} 20 -70 0 0 {name=l lab=VSS}
-C {lab_pin.sym} 20 -100 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 260 -320 0 0 {name=MP2
 W=1.6
 L=0.15
 nf=1
@@ -62,12 +101,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -330 0 0 {name=l lab=VDD}
-C {lab_pin.sym} 280 -300 0 0 {name=l lab=X1}
-C {lab_pin.sym} 320 -270 0 0 {name=l lab=X2}
-C {lab_pin.sym} 320 -300 0 0 {name=l lab=VDD}
-T {weak pmos, late again} 350 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 260 -160 0 0 {name=MN2
 W=2
 L=0.15
 nf=1
@@ -81,11 +115,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -130 0 0 {name=l lab=X2}
-C {lab_pin.sym} 280 -100 0 0 {name=l lab=X1}
-C {lab_pin.sym} 320 -70 0 0 {name=l lab=VSS}
-C {lab_pin.sym} 320 -100 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP3
+C {sky130_fd_pr/pfet_01v8.sym} 520 -320 0 0 {name=MP3
 W=10
 L=0.15
 nf=2
@@ -99,12 +129,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -330 0 0 {name=l lab=VDD}
-C {lab_pin.sym} 580 -300 0 0 {name=l lab=X2}
-C {lab_pin.sym} 620 -270 0 0 {name=l lab=Y}
-C {lab_pin.sym} 620 -300 0 0 {name=l lab=VDD}
-T {drives the 30 fF wire and the 30u last inverter} 650 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8.sym} 520 -160 0 0 {name=MN3
 W=4
 L=0.15
 nf=2
@@ -118,7 +143,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -130 0 0 {name=l lab=Y}
-C {lab_pin.sym} 580 -100 0 0 {name=l lab=X2}
-C {lab_pin.sym} 620 -70 0 0 {name=l lab=VSS}
-C {lab_pin.sym} 620 -100 0 0 {name=l lab=VSS}

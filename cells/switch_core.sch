@@ -4,24 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {switching core: last LO driver, series switch and baseband capacitor for each of the four paths} 0 -900 0 0 0.4 0.4 {}
-T {written by cells/draft/switch_core.py, edit the script and run it again} 0 -940 0 0 0.25 0.25 {}
-T {switch 48u: 16 ohm at tt, 29 ohm at slow_hot with the RF node at 0 V} 0 -860 0 0 0.3 0.3 {}
-T {66 pF a path as 36 units of 30u x 30u, one instance each so that each unit draws its own mismatch} 0 -830 0 0 0.3 0.3 {}
-T {wire estimates go once the core is drawn} 0 -800 0 0 0.3 0.3 {}
-T {last inverter 18u/12u: about 50 ps gate rise at tt, and a strong pull-down so the gate is off before the next phase turns on} 0 -770 0 0 0.3 0.3 {}
-C {ipin.sym} 0 -700 0 0 {name=p1 lab=RF}
-C {ipin.sym} 0 -670 0 0 {name=p2 lab=L0B}
-C {ipin.sym} 0 -640 0 0 {name=p3 lab=L1B}
-C {ipin.sym} 0 -610 0 0 {name=p4 lab=L2B}
-C {ipin.sym} 0 -580 0 0 {name=p5 lab=L3B}
-C {opin.sym} 120 -700 0 0 {name=p6 lab=B0}
-C {opin.sym} 120 -670 0 0 {name=p7 lab=B1}
-C {opin.sym} 120 -640 0 0 {name=p8 lab=B2}
-C {opin.sym} 120 -610 0 0 {name=p9 lab=B3}
-C {iopin.sym} 240 -700 0 0 {name=p10 lab=VDD}
-C {iopin.sym} 240 -670 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MP0
+C {ipin.sym} 80 -480 0 0 {name=p1 lab=RF}
+C {ipin.sym} 80 -200 0 0 {name=p2 lab=L0B}
+C {ipin.sym} 80 -140 0 0 {name=p3 lab=L1B}
+C {ipin.sym} 80 -100 0 0 {name=p4 lab=L2B}
+C {ipin.sym} 80 -60 0 0 {name=p5 lab=L3B}
+C {opin.sym} 3420 -400 0 0 {name=p6 lab=B0}
+C {opin.sym} 3420 -360 0 0 {name=p7 lab=B1}
+C {opin.sym} 3420 -320 0 0 {name=p8 lab=B2}
+C {opin.sym} 3420 -280 0 0 {name=p9 lab=B3}
+C {iopin.sym} 80 -360 0 1 {name=p10 lab=VDD}
+C {iopin.sym} 80 0 0 1 {name=p11 lab=VSS}
+C {capa.sym} 440 -100 0 0 {name=Cwire_l0b value=30f}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP0
 W=18
 L=0.15
 nf=6
@@ -35,11 +30,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 -130 0 0 {name=l lab=VDD}
-C {lab_pin.sym} 80 -100 0 0 {name=l lab=L0B}
-C {lab_pin.sym} 120 -70 0 0 {name=l lab=G0}
-C {lab_pin.sym} 120 -100 0 0 {name=l lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MN0
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MN0
 W=12
 L=0.15
 nf=4
@@ -53,11 +44,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 120 70 0 0 {name=l lab=G0}
-C {lab_pin.sym} 80 100 0 0 {name=l lab=L0B}
-C {lab_pin.sym} 120 130 0 0 {name=l lab=VSS}
-C {lab_pin.sym} 120 100 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MS0
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MS0
 W=48
 L=0.15
 nf=16
@@ -71,17 +58,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 0 {name=l lab=RF}
-C {lab_pin.sym} 280 0 0 0 {name=l lab=G0}
-C {lab_pin.sym} 320 30 0 0 {name=l lab=B0}
-C {lab_pin.sym} 320 0 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 100 0 0 {name=XC0[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 450 70 0 0 {name=l lab=B0}
-C {lab_pin.sym} 450 130 0 0 {name=l lab=VSS}
-C {capa.sym} 550 100 0 0 {name=Cwire_l0b value=30f}
-C {lab_pin.sym} 550 70 0 0 {name=l lab=L0B}
-C {lab_pin.sym} 550 130 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -100 0 0 {name=MP1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -100 0 0 {name=XC0[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_wire.sym} 700 -200 0 0 {name=l1 lab=G0}
+C {lab_pin.sym} 900 -150 0 1 {name=l2 lab=B0}
+C {lab_pin.sym} 1080 -200 0 0 {name=l3 lab=L1B}
+C {capa.sym} 1120 -100 0 0 {name=Cwire_l1b value=30f}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=MP1
 W=18
 L=0.15
 nf=6
@@ -95,11 +77,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 -130 0 0 {name=l lab=VDD}
-C {lab_pin.sym} 680 -100 0 0 {name=l lab=L1B}
-C {lab_pin.sym} 720 -70 0 0 {name=l lab=G1}
-C {lab_pin.sym} 720 -100 0 0 {name=l lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -100 0 0 {name=MN1
 W=12
 L=0.15
 nf=4
@@ -113,11 +91,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 70 0 0 {name=l lab=G1}
-C {lab_pin.sym} 680 100 0 0 {name=l lab=L1B}
-C {lab_pin.sym} 720 130 0 0 {name=l lab=VSS}
-C {lab_pin.sym} 720 100 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MS1
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -200 0 0 {name=MS1
 W=48
 L=0.15
 nf=16
@@ -131,17 +105,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -30 0 0 {name=l lab=RF}
-C {lab_pin.sym} 880 0 0 0 {name=l lab=G1}
-C {lab_pin.sym} 920 30 0 0 {name=l lab=B1}
-C {lab_pin.sym} 920 0 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 100 0 0 {name=XC1[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1050 70 0 0 {name=l lab=B1}
-C {lab_pin.sym} 1050 130 0 0 {name=l lab=VSS}
-C {capa.sym} 1150 100 0 0 {name=Cwire_l1b value=30f}
-C {lab_pin.sym} 1150 70 0 0 {name=l lab=L1B}
-C {lab_pin.sym} 1150 130 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MP2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=XC1[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -360 0 0 {name=l4 lab=VDD}
+C {lab_wire.sym} 1380 -200 0 0 {name=l5 lab=G1}
+C {lab_pin.sym} 1580 -150 0 1 {name=l6 lab=B1}
+C {lab_pin.sym} 1760 -200 0 0 {name=l7 lab=L2B}
+C {capa.sym} 1800 -100 0 0 {name=Cwire_l2b value=30f}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -300 0 0 {name=MP2
 W=18
 L=0.15
 nf=6
@@ -155,11 +125,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -130 0 0 {name=l lab=VDD}
-C {lab_pin.sym} 1280 -100 0 0 {name=l lab=L2B}
-C {lab_pin.sym} 1320 -70 0 0 {name=l lab=G2}
-C {lab_pin.sym} 1320 -100 0 0 {name=l lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 1960 -100 0 0 {name=MN2
 W=12
 L=0.15
 nf=4
@@ -173,11 +139,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 70 0 0 {name=l lab=G2}
-C {lab_pin.sym} 1280 100 0 0 {name=l lab=L2B}
-C {lab_pin.sym} 1320 130 0 0 {name=l lab=VSS}
-C {lab_pin.sym} 1320 100 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MS2
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -200 0 0 {name=MS2
 W=48
 L=0.15
 nf=16
@@ -191,17 +153,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 -30 0 0 {name=l lab=RF}
-C {lab_pin.sym} 1480 0 0 0 {name=l lab=G2}
-C {lab_pin.sym} 1520 30 0 0 {name=l lab=B2}
-C {lab_pin.sym} 1520 0 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 100 0 0 {name=XC2[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1650 70 0 0 {name=l lab=B2}
-C {lab_pin.sym} 1650 130 0 0 {name=l lab=VSS}
-C {capa.sym} 1750 100 0 0 {name=Cwire_l2b value=30f}
-C {lab_pin.sym} 1750 70 0 0 {name=l lab=L2B}
-C {lab_pin.sym} 1750 130 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -100 0 0 {name=MP3
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -100 0 0 {name=XC2[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1980 -360 0 0 {name=l8 lab=VDD}
+C {lab_wire.sym} 2060 -200 0 0 {name=l9 lab=G2}
+C {lab_pin.sym} 2260 -150 0 1 {name=l10 lab=B2}
+C {lab_pin.sym} 2440 -200 0 0 {name=l11 lab=L3B}
+C {capa.sym} 2480 -100 0 0 {name=Cwire_l3b value=30f}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 -300 0 0 {name=MP3
 W=18
 L=0.15
 nf=6
@@ -215,11 +173,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -130 0 0 {name=l lab=VDD}
-C {lab_pin.sym} 1880 -100 0 0 {name=l lab=L3B}
-C {lab_pin.sym} 1920 -70 0 0 {name=l lab=G3}
-C {lab_pin.sym} 1920 -100 0 0 {name=l lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8.sym} 2640 -100 0 0 {name=MN3
 W=12
 L=0.15
 nf=4
@@ -233,11 +187,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 70 0 0 {name=l lab=G3}
-C {lab_pin.sym} 1880 100 0 0 {name=l lab=L3B}
-C {lab_pin.sym} 1920 130 0 0 {name=l lab=VSS}
-C {lab_pin.sym} 1920 100 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MS3
+C {sky130_fd_pr/nfet_01v8.sym} 2840 -200 0 0 {name=MS3
 W=48
 L=0.15
 nf=16
@@ -251,20 +201,129 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 -30 0 0 {name=l lab=RF}
-C {lab_pin.sym} 2080 0 0 0 {name=l lab=G3}
-C {lab_pin.sym} 2120 30 0 0 {name=l lab=B3}
-C {lab_pin.sym} 2120 0 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 100 0 0 {name=XC3[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2250 70 0 0 {name=l lab=B3}
-C {lab_pin.sym} 2250 130 0 0 {name=l lab=VSS}
-C {capa.sym} 2350 100 0 0 {name=Cwire_l3b value=30f}
-C {lab_pin.sym} 2350 70 0 0 {name=l lab=L3B}
-C {lab_pin.sym} 2350 130 0 0 {name=l lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2500 0 0 0 {name=RBLEED W=1 L=59 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2500 -30 0 0 {name=l lab=RF}
-C {lab_pin.sym} 2500 30 0 0 {name=l lab=VSS}
-C {lab_pin.sym} 2480 0 0 0 {name=l lab=VSS}
-C {capa.sym} 2600 0 0 0 {name=Cwire_rf value=50f}
-C {lab_pin.sym} 2600 -30 0 0 {name=l lab=RF}
-C {lab_pin.sym} 2600 30 0 0 {name=l lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 -100 0 0 {name=XC3[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2660 -360 0 0 {name=l12 lab=VDD}
+C {lab_wire.sym} 2740 -200 0 0 {name=l13 lab=G3}
+C {lab_pin.sym} 2940 -150 0 1 {name=l14 lab=B3}
+C {sky130_fd_pr/res_high_po.sym} 3120 -240 0 0 {name=RBLEED W=1 L=59 model=res_high_po spiceprefix=X mult=1}
+C {capa.sym} 3280 -240 0 0 {name=Cwire_rf value=50f}
+N 80 -480 3280 -480 {lab=RF}
+N 80 -360 620 -360 {lab=VDD}
+N 80 0 3280 0 {lab=VSS}
+N 80 -200 440 -200 {lab=L0B}
+N 440 -200 540 -200 {lab=L0B}
+N 440 -200 440 -130 {lab=L0B}
+N 440 -70 440 0 {lab=VSS}
+N 540 -300 580 -300 {lab=L0B}
+N 540 -300 540 -200 {lab=L0B}
+N 540 -200 540 -100 {lab=L0B}
+N 540 -100 580 -100 {lab=L0B}
+N 620 -330 620 -360 {lab=VDD}
+N 620 -360 720 -360 {lab=VDD}
+N 620 -300 720 -300 {lab=VDD}
+N 720 -300 720 -360 {lab=VDD}
+N 620 -270 620 -200 {lab=G0}
+N 620 -200 620 -130 {lab=G0}
+N 620 -70 620 0 {lab=VSS}
+N 620 -100 720 -100 {lab=VSS}
+N 720 -100 720 0 {lab=VSS}
+N 620 -200 700 -200 {lab=G0}
+N 700 -200 780 -200 {lab=G0}
+N 820 -480 820 -230 {lab=RF}
+N 820 -170 820 -150 {lab=B0}
+N 820 -150 820 -130 {lab=B0}
+N 820 -150 900 -150 {lab=B0}
+N 820 -70 820 0 {lab=VSS}
+N 820 -200 960 -200 {lab=VSS}
+N 960 -200 960 0 {lab=VSS}
+N 1080 -200 1120 -200 {lab=L1B}
+N 1120 -200 1220 -200 {lab=L1B}
+N 1120 -200 1120 -130 {lab=L1B}
+N 1120 -70 1120 0 {lab=VSS}
+N 1220 -300 1260 -300 {lab=L1B}
+N 1220 -300 1220 -200 {lab=L1B}
+N 1220 -200 1220 -100 {lab=L1B}
+N 1220 -100 1260 -100 {lab=L1B}
+N 1300 -330 1300 -360 {lab=VDD}
+N 1300 -360 1400 -360 {lab=VDD}
+N 1300 -300 1400 -300 {lab=VDD}
+N 1400 -300 1400 -360 {lab=VDD}
+N 1300 -270 1300 -200 {lab=G1}
+N 1300 -200 1300 -130 {lab=G1}
+N 1300 -70 1300 0 {lab=VSS}
+N 1300 -100 1400 -100 {lab=VSS}
+N 1400 -100 1400 0 {lab=VSS}
+N 1300 -200 1380 -200 {lab=G1}
+N 1380 -200 1460 -200 {lab=G1}
+N 1500 -480 1500 -230 {lab=RF}
+N 1500 -170 1500 -150 {lab=B1}
+N 1500 -150 1500 -130 {lab=B1}
+N 1500 -150 1580 -150 {lab=B1}
+N 1500 -70 1500 0 {lab=VSS}
+N 1500 -200 1640 -200 {lab=VSS}
+N 1640 -200 1640 0 {lab=VSS}
+N 1760 -200 1800 -200 {lab=L2B}
+N 1800 -200 1900 -200 {lab=L2B}
+N 1800 -200 1800 -130 {lab=L2B}
+N 1800 -70 1800 0 {lab=VSS}
+N 1900 -300 1940 -300 {lab=L2B}
+N 1900 -300 1900 -200 {lab=L2B}
+N 1900 -200 1900 -100 {lab=L2B}
+N 1900 -100 1940 -100 {lab=L2B}
+N 1980 -330 1980 -360 {lab=VDD}
+N 1980 -360 2080 -360 {lab=VDD}
+N 1980 -300 2080 -300 {lab=VDD}
+N 2080 -300 2080 -360 {lab=VDD}
+N 1980 -270 1980 -200 {lab=G2}
+N 1980 -200 1980 -130 {lab=G2}
+N 1980 -70 1980 0 {lab=VSS}
+N 1980 -100 2080 -100 {lab=VSS}
+N 2080 -100 2080 0 {lab=VSS}
+N 1980 -200 2060 -200 {lab=G2}
+N 2060 -200 2140 -200 {lab=G2}
+N 2180 -480 2180 -230 {lab=RF}
+N 2180 -170 2180 -150 {lab=B2}
+N 2180 -150 2180 -130 {lab=B2}
+N 2180 -150 2260 -150 {lab=B2}
+N 2180 -70 2180 0 {lab=VSS}
+N 2180 -200 2320 -200 {lab=VSS}
+N 2320 -200 2320 0 {lab=VSS}
+N 2440 -200 2480 -200 {lab=L3B}
+N 2480 -200 2580 -200 {lab=L3B}
+N 2480 -200 2480 -130 {lab=L3B}
+N 2480 -70 2480 0 {lab=VSS}
+N 2580 -300 2620 -300 {lab=L3B}
+N 2580 -300 2580 -200 {lab=L3B}
+N 2580 -200 2580 -100 {lab=L3B}
+N 2580 -100 2620 -100 {lab=L3B}
+N 2660 -330 2660 -360 {lab=VDD}
+N 2660 -360 2760 -360 {lab=VDD}
+N 2660 -300 2760 -300 {lab=VDD}
+N 2760 -300 2760 -360 {lab=VDD}
+N 2660 -270 2660 -200 {lab=G3}
+N 2660 -200 2660 -130 {lab=G3}
+N 2660 -70 2660 0 {lab=VSS}
+N 2660 -100 2760 -100 {lab=VSS}
+N 2760 -100 2760 0 {lab=VSS}
+N 2660 -200 2740 -200 {lab=G3}
+N 2740 -200 2820 -200 {lab=G3}
+N 2860 -480 2860 -230 {lab=RF}
+N 2860 -170 2860 -150 {lab=B3}
+N 2860 -150 2860 -130 {lab=B3}
+N 2860 -150 2940 -150 {lab=B3}
+N 2860 -70 2860 0 {lab=VSS}
+N 2860 -200 3000 -200 {lab=VSS}
+N 3000 -200 3000 0 {lab=VSS}
+N 3120 -480 3120 -270 {lab=RF}
+N 3120 -210 3120 0 {lab=VSS}
+N 3100 -240 3060 -240 {lab=VSS}
+N 3060 -240 3060 0 {lab=VSS}
+N 3280 -480 3280 -270 {lab=RF}
+N 3280 -210 3280 0 {lab=VSS}
+T {switching core: last LO driver, series switch and baseband capacitor for each of the four paths} 80 -580 0 0 0.4 0.4 {}
+T {wire estimates go once the core is drawn} 380 30 0 0 0.2 0.2 {}
+T {last inverter 18u/12u: about 50 ps gate rise at tt,
+and a strong pull-down so the gate is off
+before the next phase turns on} 440 -460 0 0 0.2 0.2 {}
+T {switch 48u: 16 ohm at tt, 29 ohm at slow_hot with the RF node at 0 V} 840 -430 0 0 0.2 0.2 {}
+T {66 pF a path as 36 units of 30u x 30u, one instance each so that each unit draws its own mismatch} 780 30 0 0 0.2 0.2 {}

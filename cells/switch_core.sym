@@ -43,4 +43,3 @@ B 5 -102.5 127.5 -97.5 132.5 {name=VSS dir=inout}
 T {VSS} -75 124 0 0 0.2 0.2 {}
 T {@symname} 0 -30 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -50 0 0 0.2 0.2 {hcenter=true}
-T {written by cells/draft/switch_core.py, edit the script and run it again} 0 160 0 0 0.1 0.1 {hcenter=true}

@@ -91,7 +91,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 
 | Folder | Content |
 |---|---|
-| cells/ | xschem schematics and symbols of the six leaf cells, and the scripts in cells/draft/ that write them |
+| cells/ | xschem schematics and symbols of the six leaf cells |
 | spice/ | mixer.spice, the top level |
 | benches/ | ngspice testbenches, one a bench, and the stimulus files that they share |
 | quadmix/ | raw-file reader and the FFT, response, two-tone and start-up measurements |

@@ -30,6 +30,23 @@ transient takes 98 s to 108 s.
 
 ## Decisions
 
+**Drawn schematics.** The six leaf cells were first written by scripts as grids of devices tied by net labels. They
+are now drawn in xschem as circuits, with wires between the devices, and no script writes them. The redraw kept
+every device, size and net name. Each new netlist was compared once with the netlist of the landed cells by
+`netgen -batch lvs` with the kit's sky130A_setup.tcl, and the sorted device lines were compared as text.
+
+| Cell | Devices | Nets | netgen | Property errors | Sorted device lines |
+|---|---|---|---|---|---|
+| divider | 38 | 18 | match uniquely | none | identical |
+| phase_gen | 30 | 20 | match uniquely | none | identical |
+| lo_driver | 6 | 6 | match uniquely | none | identical |
+| switch_core | 22 | 15 | match uniquely | none | identical |
+| if_buffer | 12 | 11 | match uniquely | none | identical |
+| bias | 15 | 8 | match uniquely | none | identical |
+
+netgen counts parallel units as one device (the 36 capacitor units of a path, the 12 degeneration units of a side).
+The sizes changed after this comparison are listed with their reasons below and in the cell notes.
+
 **Measurement window.** Every whole-mixer transient runs 1.5 µs and is measured from 0.5 µs to 1.5 µs, which holds
 exactly two periods of the 2 MHz IF and one period of every tone of the response bench, so no window function is
 needed. The first 0.5 µs cover the bias start and the settling of the IF pole (a time constant near 20 ns at tt).

@@ -35,6 +35,7 @@ def _parser():
     parser.add_argument("--gates", help="tone: the four switch gate vectors, phases 0 to 3, comma separated")
     parser.add_argument("--vtn", type=float, default=0.3, help="tone: switch threshold in V")
     parser.add_argument("--vdd", type=float, help="tone: supply in V (default the mean of v(vdd))")
+    parser.add_argument("--floor-ma", type=float, help="startup: least settled supply current of a running bias, in mA")
     parser.add_argument("--margins", action="store_true",
                         help="tone, twotone: saturation margin of each buffer input device (needs its vectors)")
     return parser
@@ -52,7 +53,9 @@ def figures(args):
     raw = read(path)
 
     if args.bench == "startup":
-        return startup.startup(raw)
+        if args.floor_ma is None or not args.floor_ma > 0:
+            raise ValueError("startup needs a positive --floor-ma")
+        return startup.startup(raw, args.floor_ma * 1e-3)
     if args.bench == "response":
         tones = args.tones or [k * 1e6 for k in range(1, 13)]
         return measure.response(raw, args.lo, tones, args.window)

@@ -44,6 +44,7 @@ def tone(raw, lo, rf, window, gates=None, vtn=0.3, vdd=None):
         "if_mhz": strongest / 1e6,
         "gain_db": _db(amplitude(time, in_phase, intermediate) / open_circuit),
         "irr_db": _db(abs(wanted) / abs(image)),
+        "drift_pct": drift(time, in_phase, intermediate),
     }
 
     # supply power, ngspice gives a supplying source negative current
@@ -62,6 +63,14 @@ def tone(raw, lo, rf, window, gates=None, vtn=0.3, vdd=None):
             figures[f"phase{k}_width_ps"] = time_above(gate_time, phase, vdd / 2) / periods * 1e12
             figures[f"phase{k}_duty"] = time_above(gate_time, phase, vtn) / span
     return figures
+
+
+def drift(time, x, frequency):
+    """Change of the tone's amplitude from the first half of the window to the second, in percent of the second."""
+    middle = (time[0] + time[-1]) / 2
+    halves = [clip(time, [x], *ends) for ends in ((time[0], middle), (middle, time[-1]))]
+    first, second = (amplitude(half_time, half_x, frequency) for half_time, (half_x,) in halves)
+    return abs(second - first) / second * 100
 
 
 def one_pole(frequency, gain, pole):
@@ -116,12 +125,33 @@ def twotone(raw, lo, offsets, window):
     fundamental = np.mean([_db(amplitude(time, in_phase, f)) for f in (first, second)])
     im3_low = _db(amplitude(time, in_phase, low)) - fundamental
     im3_high = _db(amplitude(time, in_phase, high)) - fundamental
+    floor = max(_db(amplitude(time, in_phase, f)) for f in empty_bins(time[-1] - time[0], first, second)) - fundamental
     return {
         "pin_dbm": pin,
         "im3_low_dbc": im3_low,
         "im3_high_dbc": im3_high,
         "iip3_dbm": min(pin - im3_low / 2, pin - im3_high / 2),
+        "floor_dbc": floor,
+        "floor_margin_db": min(im3_low, im3_high) - floor,
     }
+
+
+def empty_bins(span, first, second, reach=2):
+    """Bins within reach of either IM3 product that hold no odd product of order three or lower.
+
+    Even-order products cancel in the differential output of a balanced circuit, so a bin such as
+    first + second counts as empty.
+    """
+    spacing = 1 / span
+    products = {abs(a * first + b * second) for a in range(-3, 4) for b in range(-3, 4) if abs(a) + abs(b) in (1, 3)}
+    taken = {round(f / spacing) for f in products}
+    bins = set()
+    for product in (2 * first - second, 2 * second - first):
+        centre = round(product / spacing)
+        bins.update(k for k in range(centre - reach, centre + reach + 1) if k > 0 and k not in taken)
+    if not bins:
+        raise MeasureError("no empty bin near the IM3 products")
+    return sorted(k * spacing for k in bins)
 
 
 def saturation_margins(raw, devices, window):

@@ -10,10 +10,13 @@ def clip(time, signals, t0, t1):
     time = np.asarray(time, dtype=float)
     if not t0 < t1:
         raise MeasureError(f"empty window [{t0:g}, {t1:g}]")
-    if t0 < time[0] or t1 > time[-1]:
-        raise MeasureError(f"window [{t0:g}, {t1:g}] s is outside the data [{time[0]:g}, {time[-1]:g}] s")
     if np.any(np.diff(time) < 0):
         raise MeasureError("time is not monotonic")
+
+    # a simulator's last point can fall one rounding short of the stop time, so an end within half a step passes
+    slack = (time[-1] - time[-2]) / 2 if len(time) > 1 else 0.0
+    if t0 < time[0] or t1 > time[-1] + slack:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s is outside the data [{time[0]:g}, {time[-1]:g}] s")
     inside = (time > t0) & (time < t1)
     cut_time = np.concatenate(([t0], time[inside], [t1]))
     cut = [np.concatenate(([np.interp(t0, time, x)], np.asarray(x)[inside], [np.interp(t1, time, x)]))

@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 from .spectrum import MeasureError, clip, mean
@@ -17,21 +19,28 @@ def _first_crossing(time, x, level, after, rising):
     return time[k - 1] + (level - x[k - 1]) * (time[k] - time[k - 1]) / (x[k] - x[k - 1])
 
 
-def _settling(time, current, begin, end):
-    """Settled current (mean of the last AVERAGE_S before end) and the time from begin to the last exit from a 5% band."""
+def _settled(time, current, end):
+    """Mean current over the last AVERAGE_S before end."""
     average_time, (tail,) = clip(time, [current], end - AVERAGE_S, end)
-    final = mean(average_time, tail)
-    if final <= 0:
-        raise MeasureError(f"no running current before {end:g} s ({final:g} A)")
+    return mean(average_time, tail)
+
+
+def _settling(time, current, begin, end, final):
+    """Time from begin to the last exit from a 5% band around final, or None if still outside at the end."""
     inside = (time >= begin) & (time <= end)
     outside = np.flatnonzero(inside & (np.abs(current - final) > BAND * final))
     if outside.size and time[outside[-1]] >= end - AVERAGE_S / 10:
-        raise MeasureError(f"current still {current[outside[-1]]:g} A, outside 5% of {final:g} A, at {time[outside[-1]]:g} s")
+        return None
     last = time[outside[-1]] if outside.size else begin
-    return final, max(last - begin, 0.0)
+    return max(last - begin, 0.0)
 
 
-def startup(raw):
+def startup(raw, floor):
+    """Settling and overshoot of the supply current after the VDD ramp and after EN rises again.
+
+    A part whose settled current stays below floor (A) never started, so its settling time is left out
+    and the reason goes to stderr, which fails the row and not the run.
+    """
     time, supply, enable = raw.time, raw["v(vdd)"], raw["v(en)"]
     current = -raw["i(vsup)"]
     level = supply.max()
@@ -40,15 +49,33 @@ def startup(raw):
     disabled = _first_crossing(time, enable, level / 2, powered, rising=False)
     enabled = _first_crossing(time, enable, level / 2, disabled, rising=True)
 
-    from_supply, settle_supply = _settling(time, current, powered, disabled - GUARD_S)
-    from_enable, settle_enable = _settling(time, current, enabled, time[-1])
-    idle_time, (idle,) = clip(time, [current], disabled + (enabled - disabled) / 2, enabled)
+    parts = {"vdd": (powered, disabled - GUARD_S), "en": (enabled, time[-1])}
+    figures = {}
+    settling = {}
+    for name, (begin, end) in parts.items():
+        final = _settled(time, current, end)
+        figures[f"run_{name}_ma"] = final * 1e3
+        if final < floor:
+            print(f"startup: current after {name.upper()} settles at {final:.3g} A, below the running floor "
+                  f"of {floor:.3g} A, so the bias never started", file=sys.stderr)
+            continue
+        settled = _settling(time, current, begin, end, final)
+        if settled is None:
+            print(f"startup: current after {name.upper()} is still outside 5% of {final:.3g} A at {end:.3g} s",
+                  file=sys.stderr)
+            continue
+        settling[name] = settled
+        figures[f"settle_{name}_us"] = settled * 1e6
 
-    return {
-        "settle_vdd_us": settle_supply * 1e6,
-        "settle_en_us": settle_enable * 1e6,
-        "settle_us": max(settle_supply, settle_enable) * 1e6,
-        "run_low_ma": min(from_supply, from_enable) * 1e3,
-        "run_high_ma": max(from_supply, from_enable) * 1e3,
-        "idle_ua": mean(idle_time, idle) * 1e6,
-    }
+    if len(settling) == len(parts):
+        figures["settle_us"] = max(settling.values()) * 1e6
+    running = figures["run_en_ma"] >= floor * 1e3
+    if running:
+        after_enable = time > enabled
+        figures["peak_ratio"] = current[after_enable].max() / (figures["run_en_ma"] / 1e3)
+    if running and figures["run_vdd_ma"] > 0:
+        figures["restart_ratio"] = figures["run_en_ma"] / figures["run_vdd_ma"]
+
+    idle_time, (idle,) = clip(time, [current], disabled + (enabled - disabled) / 2, enabled)
+    figures["idle_ua"] = mean(idle_time, idle) * 1e6
+    return figures

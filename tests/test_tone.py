@@ -67,6 +67,33 @@ def test_window_outside_data(tone_raw, failure):
     assert code == 1 and not result and "outside the data" in err
 
 
+def test_window_end_one_rounding_short(tmp_path, grid, tone_signals, raw_writer, figures, failure):
+    time = grid(end=1.5e-6)
+    time[-1] = 1.4999999999999998e-6
+    path = raw_writer(tmp_path / "tone.raw", tone_signals(time, gain=GAIN))
+    assert_gain(figures("tone", "--raw", path), GAIN)
+
+    # a whole step short is still outside the data
+    time = grid(end=1.5e-6)[:-1]
+    path = raw_writer(tmp_path / "tone.raw", tone_signals(time, gain=GAIN))
+    code, result, err = failure("tone", "--raw", path)
+    assert code == 1 and not result and "outside the data" in err
+
+
+@pytest.mark.parametrize("slope", [0.0, 2e4, -2e4])
+def test_drift_between_window_halves(tmp_path, grid, tone_signals, raw_writer, figures, slope):
+    time = grid()
+    signals = tone_signals(time, gain=GAIN)
+    envelope = 1 + slope * (time - 1e-6)
+    for name in ("v(ip)", "v(in)", "v(qp)", "v(qn)"):
+        signals[name] = 0.4 + (signals[name] - 0.4) * envelope
+    result = figures("tone", "--raw", raw_writer(tmp_path / "tone.raw", signals))
+
+    # each half reads the mean envelope over its half, 1 -+ slope * 0.25 us
+    first, second = 1 - slope * 0.25e-6, 1 + slope * 0.25e-6
+    assert result["drift_pct"] == pytest.approx(abs(second - first) / second * 100, abs=0.01)
+
+
 def test_off_bin_window_fails(tone_raw, failure):
     code, result, err = failure("tone", "--raw", tone_raw(gain=GAIN), "--window", 0.5e-6, 1.25e-6)
     assert code == 1 and not result and "not on a bin" in err
@@ -169,7 +196,7 @@ def test_command_on_good_file(tone_raw, module):
     run = module(["tone", "--raw", tone_raw(gain=GAIN)])
     assert run.returncode == 0, run.stderr
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
-    assert names == ["if_mhz", "gain_db", "irr_db", "power_mw", "vopen_mv"]
+    assert names == ["if_mhz", "gain_db", "irr_db", "drift_pct", "power_mw", "vopen_mv"]
 
 
 def test_command_on_missing_file(tmp_path, module):

@@ -13,7 +13,7 @@ def available_dbm(amplitude):
 
 @pytest.fixture
 def twotone_raw(tmp_path, grid, raw_writer):
-    def build(low_dbc, high_dbc):
+    def build(low_dbc, high_dbc, spurs=(), ripple=0.01):
         time = grid()
         source = sum(level * np.cos(2 * np.pi * (LO + f) * time + phase)
                      for level, f, phase in zip(LEVELS, (FIRST, SECOND), (0.4, 1.9)))
@@ -22,7 +22,9 @@ def twotone_raw(tmp_path, grid, raw_writer):
         output = sum(level * np.cos(2 * np.pi * f * time + phase) for level, f, phase in
                      zip(OUTPUTS + tuple(products), (FIRST, SECOND, 2 * FIRST - SECOND, 2 * SECOND - FIRST),
                          (0.1, 0.7, 2.0, -1.2)))
-        output += 0.01 * np.cos(2 * np.pi * LO * time)
+        output += ripple * np.cos(2 * np.pi * LO * time)
+        for frequency, dbc in spurs:
+            output += 10 ** ((fundamental_db + dbc) / 20) * np.cos(2 * np.pi * frequency * time + 0.5)
         signals = {"time": time, "v(src)": source, "v(ip)": 0.4 + output / 2, "v(in)": 0.4 - output / 2}
         return raw_writer(tmp_path / "twotone.raw", signals)
     return build
@@ -46,3 +48,25 @@ def test_products_below_dc_fail(twotone_raw, failure):
     code, result, err = failure("twotone", "--raw", twotone_raw(-30, -38), "--tones", "2e6,5e6")
     assert code == 1 and not result and "above DC" in err
 
+
+
+def test_empty_bin_of_the_bench_tones():
+    from quadmix.measure import empty_bins
+    assert empty_bins(1e-6, FIRST, SECOND) == pytest.approx([5e6])
+    assert empty_bins(2e-6, FIRST, SECOND) == pytest.approx([0.5e6, 1.5e6, 3.5e6, 4.5e6, 5e6])
+
+
+@pytest.mark.parametrize("low_dbc, high_dbc", [(-40.0, -46.0), (-46.0, -40.0)])
+def test_floor_against_the_smaller_product(twotone_raw, figures, low_dbc, high_dbc):
+    # the LO ripple, interpolated on the uneven grid, would itself read near -85 dBc
+    result = figures("twotone", "--raw", twotone_raw(low_dbc, high_dbc, spurs=[(5e6, -75.0)], ripple=0.0))
+    assert result["floor_dbc"] == pytest.approx(-75.0, abs=0.05)
+    assert result["floor_margin_db"] == pytest.approx(29.0, abs=0.05)
+
+
+def test_products_do_not_count_as_floor(twotone_raw, figures):
+    # HD3 of the first tone and the upper third-order sum are real products, not floor
+    result = figures("twotone", "--raw", twotone_raw(-40.0, -40.0, spurs=[(6e6, -45.0), (8e6, -45.0), (5e6, -90.0)],
+                                                 ripple=0.0))
+    assert result["floor_dbc"] == pytest.approx(-90.0, abs=0.1)
+    assert result["floor_margin_db"] == pytest.approx(50.0, abs=0.1)

@@ -4,18 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {bias: pfet beta multiplier whose reference runs at the buffer pair's W/L and current density, so the pair's gm tracks 1 / RB} 0 -980 0 0 0.4 0.4 {}
-T {start-up: XS rises whenever EN is high and VN is low, and M7 then pulls VBP down until the loop conducts} 0 -930 0 0 0.3 0.3 {}
-T {off state: VBP at VDD} 440 -700 0 0 0.2 0.2 {}
-T {reference: W/L of the pair / 11.25} 530 -575 0 0 0.2 0.2 {}
+T {bias: pfet beta multiplier whose reference has the buffer pair's finger, L and current density, so the pair's gm tracks 1 / RB} 0 -980 0 0 0.4 0.4 {}
+T {start-up: XS rises whenever EN is high and VN is low, and M7 then pulls VBR down until the loop conducts} 0 -930 0 0 0.3 0.3 {}
+T {off state: VBR at VDD} 440 -700 0 0 0.2 0.2 {}
+T {reference: the pair's 5u fingers at L 0.35, W/L of the pair / 11.25} 480 -575 0 0 0.2 0.2 {}
 T {RB: load units in series} 1020 -690 0 0 0.2 0.2 {}
 T {K = 4} 1110 -530 0 0 0.2 0.2 {}
 T {off state: VN at VSS} 1200 -265 0 0 0.2 0.2 {}
 T {weak pull-up} 1750 -630 0 0 0.2 0.2 {}
 T {pulls XS low once VN is up} 1580 -235 0 0 0.2 0.2 {}
 T {XS low while disabled} 1840 -235 0 0 0.2 0.2 {}
-T {injector, strong so that VBP and its} 2060 -530 0 0 0.2 0.2 {}
-T {45 pF of tail gates fall within 50 ns} 2060 -510 0 0 0.2 0.2 {}
+T {weak injector, far below the loop current,} 1880 -530 0 0 0.2 0.2 {}
+T {so the loop takes over with no overshoot} 1880 -510 0 0 0.2 0.2 {}
+T {tail reference: 1 / 22.5 of a tail at 1.1 uA per square} 2250 -700 0 0 0.2 0.2 {}
+T {copy of the loop current} 2250 -235 0 0 0.2 0.2 {}
 N 40 -800 180 -800 {lab=VDD}
 N 180 -800 420 -800 {lab=VDD}
 N 420 -800 720 -800 {lab=VDD}
@@ -77,7 +79,22 @@ N 800 -520 800 -450 {lab=VBP}
 N 720 -450 800 -450 {lab=VBP}
 N 800 -450 1300 -450 {lab=VBP}
 N 1300 -450 2040 -450 {lab=VBP}
-N 2040 -450 2320 -450 {lab=VBP}
+N 1560 -800 2220 -800 {lab=VDD}
+N 2220 -800 2220 -650 {lab=VDD}
+N 2220 -620 2340 -620 {lab=VDD}
+N 2180 -620 2160 -620 {lab=VBP}
+N 2160 -620 2160 -560 {lab=VBP}
+N 2160 -560 2220 -560 {lab=VBP}
+N 2220 -590 2220 -560 {lab=VBP}
+N 2220 -560 2220 -450 {lab=VBP}
+N 2220 -450 2220 -310 {lab=VBP}
+N 2220 -450 2300 -450 {lab=VBP}
+N 2300 -450 2420 -450 {lab=VBP}
+N 2300 -390 2300 -370 {lab=VSS}
+N 2040 -200 2220 -200 {lab=VSS}
+N 2220 -250 2220 -200 {lab=VSS}
+N 2220 -280 2340 -280 {lab=VSS}
+N 2160 -280 2180 -280 {lab=VN}
 N 920 -710 920 -680 {lab=RB1}
 N 920 -680 920 -650 {lab=RB1}
 N 920 -590 920 -570 {lab=SB}
@@ -104,7 +121,7 @@ N 1820 -340 1980 -340 {lab=XS}
 N 1980 -340 1980 -420 {lab=XS}
 N 1980 -420 2000 -420 {lab=XS}
 C {ipin.sym} 40 -520 0 0 {name=p1 lab=EN}
-C {opin.sym} 2320 -450 0 0 {name=p2 lab=VBP}
+C {opin.sym} 2420 -450 0 0 {name=p2 lab=VBP}
 C {iopin.sym} 40 -800 0 1 {name=p3 lab=VDD}
 C {iopin.sym} 40 -200 0 1 {name=p4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -580 0 0 {name=M10
@@ -153,12 +170,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 540 -620 0 1 {name=l4 lab=VDD}
-C {capa.sym} 560 -420 0 0 {name=Cwire_vbp value=30f}
+C {capa.sym} 560 -420 0 0 {name=Cwire_vbr value=20f}
 C {lab_pin.sym} 560 -370 0 0 {name=l5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 -520 0 1 {name=M1
-W=230
-L=1
-nf=46
+W=80
+L=0.35
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -177,9 +194,9 @@ C {sky130_fd_pr/res_high_po.sym} 920 -620 0 0 {name=RB2 W=2.85 L=4.9 model=res_h
 C {lab_pin.sym} 900 -620 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 920 -570 0 1 {name=l10 lab=SB}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -520 0 0 {name=M2
-W=920
-L=1
-nf=184
+W=320
+L=0.35
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -222,7 +239,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1040 -320 0 1 {name=l13 lab=VSS}
 C {lab_wire.sym} 1060 -390 0 0 {name=l14 lab=VN}
-C {lab_wire.sym} 1300 -450 0 0 {name=l15 lab=VBP}
+C {lab_wire.sym} 1300 -450 0 0 {name=l15 lab=VBR}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 -320 0 0 {name=M13
 W=1
 L=0.15
@@ -290,8 +307,8 @@ spiceprefix=X
 C {lab_pin.sym} 1780 -280 0 0 {name=l23 lab=ENB}
 C {lab_pin.sym} 1940 -280 0 1 {name=l24 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 -420 0 0 {name=M7
-W=4
-L=0.5
+W=0.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,3 +321,36 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2160 -420 0 1 {name=l25 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -620 0 0 {name=M16
+W=20
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2340 -620 0 1 {name=l26 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -280 0 0 {name=M15
+W=10
+L=1
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2160 -280 0 0 {name=l27 lab=VN}
+C {lab_pin.sym} 2340 -280 0 1 {name=l28 lab=VSS}
+C {capa.sym} 2300 -420 0 0 {name=Cwire_vbp value=30f}
+C {lab_pin.sym} 2300 -370 0 0 {name=l29 lab=VSS}

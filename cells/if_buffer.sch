@@ -8,11 +8,12 @@ T {if buffer: degenerated pfet pair with its n-well at VDD, res_high_po loads to
 T {gain = gm RL / (1 + (gm + gmb) RS) with RS = RL / 12 from one resistor unit and gm set by RB in the bias cell} 0 -810 0 0 0.3 0.3 {}
 T {INP drives the OUTN side, so OUTP rises with INP} 0 -780 0 0 0.3 0.3 {}
 T {holds the tail off when EN is low} 240 -665 0 0 0.2 0.2 {}
-T {tail: 22.5 x the bias reference, L 1 for mirror accuracy at low VSD} 610 -530 0 0 0.2 0.2 {}
+T {tail: 22.5 x M16 of the bias cell,} 610 -540 0 0 0.2 0.2 {}
+T {moderate inversion at 1.1 uA per square} 610 -520 0 0 0.2 0.2 {}
 T {RS: 12 load units in parallel} 800 -440 0 0 0.2 0.2 {}
 T {L 0.35: |Vth| near 1.0 V at fast_hot keeps} 740 -300 0 0 0.2 0.2 {}
 T {the pair saturated, and ro near 8k} 740 -280 0 0 0.2 0.2 {}
-T {RL: one unit, 2.85 x 4.9, 0.70k at tt} 660 -105 0 0 0.2 0.2 {}
+T {RL: 0.70k at tt, two pairs of units in series, half the mismatch of one unit} 300 100 0 0 0.2 0.2 {}
 N 40 -680 220 -680 {lab=VDD}
 N 220 -680 430 -680 {lab=VDD}
 N 220 -680 220 -630 {lab=VDD}
@@ -53,14 +54,16 @@ N 560 -160 560 -130 {lab=OUTP}
 N 560 -160 900 -160 {lab=OUTP}
 N 900 -160 1000 -160 {lab=OUTP}
 N 900 -160 900 -130 {lab=OUTP}
-N 40 -20 300 -20 {lab=VSS}
-N 300 -20 440 -20 {lab=VSS}
-N 440 -20 560 -20 {lab=VSS}
-N 560 -20 900 -20 {lab=VSS}
-N 300 -70 300 -20 {lab=VSS}
-N 440 -120 440 -20 {lab=VSS}
-N 560 -70 560 -20 {lab=VSS}
-N 900 -70 900 -20 {lab=VSS}
+N 40 80 300 80 {lab=VSS}
+N 300 80 440 80 {lab=VSS}
+N 440 80 560 80 {lab=VSS}
+N 560 80 900 80 {lab=VSS}
+N 300 -70 300 -40 {lab=LN}
+N 300 20 300 80 {lab=VSS}
+N 440 -120 440 80 {lab=VSS}
+N 560 -70 560 -40 {lab=LP}
+N 560 20 560 80 {lab=VSS}
+N 900 -70 900 80 {lab=VSS}
 C {ipin.sym} 60 -270 0 0 {name=p1 lab=INP}
 C {ipin.sym} 60 -220 0 0 {name=p2 lab=INN}
 C {opin.sym} 1000 -160 0 0 {name=p3 lab=OUTP}
@@ -68,7 +71,7 @@ C {opin.sym} 1000 -200 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} 60 -520 0 0 {name=p5 lab=VBP}
 C {ipin.sym} 60 -600 0 0 {name=p6 lab=EN}
 C {iopin.sym} 40 -680 0 1 {name=p7 lab=VDD}
-C {iopin.sym} 40 -20 0 1 {name=p8 lab=VSS}
+C {iopin.sym} 40 80 0 1 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=M4
 W=1
 L=0.15
@@ -87,9 +90,9 @@ C {lab_pin.sym} 340 -600 0 1 {name=l1 lab=VDD}
 C {capa.sym} 120 -490 0 0 {name=Cwire_vbp value=30f}
 C {lab_pin.sym} 120 -440 0 0 {name=l2 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 410 -520 0 0 {name=M3
-W=5175
-L=1
-nf=1035
+W=450
+L=0.5
+nf=90
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,9 +143,15 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 680 -270 0 1 {name=l11 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=RL1 W=2.85 L=4.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -100 0 0 {name=RL1A[1:0] W=2.85 L=4.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 280 -100 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 -100 0 0 {name=RL2 W=2.85 L=4.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -10 0 0 {name=RL1B[1:0] W=2.85 L=4.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 280 -10 0 0 {name=l16 lab=VSS}
+C {lab_wire.sym} 300 -50 0 0 {name=l17 lab=LN}
+C {sky130_fd_pr/res_high_po.sym} 560 -100 0 0 {name=RL2A[1:0] W=2.85 L=4.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 540 -100 0 0 {name=l13 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 560 -10 0 0 {name=RL2B[1:0] W=2.85 L=4.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 540 -10 0 0 {name=l18 lab=VSS}
+C {lab_wire.sym} 560 -50 0 0 {name=l19 lab=LP}
 C {capa.sym} 440 -150 0 0 {name=Cwire_outn value=20f}
 C {capa.sym} 900 -100 0 0 {name=Cwire_outp value=20f}

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {three tapered inverters, Y is active low for the core's last inverter} -60 -560 0 0 0.4 0.4 {}
-T {the first two stages delay the turn-on edge, so every switch gate is below 0.3 V before the next one rises} -60 -520 0 0 0.25 0.25 {}
+T {the second stage delays the turn-on edge, so every switch gate is below 0.3 V before the next one rises} -60 -520 0 0 0.25 0.25 {}
 T {weak pmos, late again} 220 -450 0 0 0.2 0.2 {}
 T {drives the 30 fF wire and the 30u last inverter} 480 -450 0 0 0.2 0.2 {}
-T {weak nmos, late on the rising input} -40 -60 0 0 0.2 0.2 {}
+T {2.5u, five times the first cut, so its mismatch no longer sets the I/Q phase} -40 -60 0 0 0.2 0.2 {}
 N -80 -240 -40 -240 {lab=A}
 N -40 -320 -40 -240 {lab=A}
 N -40 -240 -40 -160 {lab=A}
@@ -74,7 +74,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 -160 0 0 {name=MN1
-W=0.5
+W=2.5
 L=0.15
 nf=1
 mult=1

@@ -87,7 +87,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MN00
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -101,7 +101,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MN01
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -115,7 +115,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MN02
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -181,7 +181,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -100 0 0 {name=MN10
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -195,7 +195,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1620 -100 0 0 {name=MN11
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -209,7 +209,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1820 -100 0 0 {name=MN12
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -275,7 +275,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2140 -100 0 0 {name=MN20
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -289,7 +289,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2340 -100 0 0 {name=MN21
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -303,7 +303,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2540 -100 0 0 {name=MN22
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -369,7 +369,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2860 -100 0 0 {name=MN30
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -383,7 +383,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3060 -100 0 0 {name=MN31
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -397,7 +397,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3260 -100 0 0 {name=MN32
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -560,5 +560,5 @@ T {four nor3 phases, P0 = NOR(IB, Q, ENB) ... P3 = NOR(I, Q, ENB)} 140 -780 0 0 
 T {pmos stack from VDD: ENB, the ending input, then the starting input next to the output, the same in every gate} 140 -730 0 0 0.3 0.3 {}
 T {static, drives the eight ENB gates} 440 -330 0 0 0.2 0.2 {}
 T {6u series pmos: wide so the rise tracks the nmos fall over corners} 840 -570 0 0 0.2 0.2 {}
-T {parallel nmos, fast fall} 940 -260 0 0 0.2 0.2 {}
+T {parallel nmos 2u, fast fall, twice the first cut for matching} 940 -260 0 0 0.2 0.2 {}
 T {route to lo_driver} 1280 -50 0 0 0.2 0.2 {}

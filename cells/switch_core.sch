@@ -205,7 +205,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 -100 0 0 {name=XC3[35:0] model=cap_mim_m3
 C {lab_pin.sym} 2660 -360 0 0 {name=l12 lab=VDD}
 C {lab_wire.sym} 2740 -200 0 0 {name=l13 lab=G3}
 C {lab_pin.sym} 2940 -150 0 1 {name=l14 lab=B3}
-C {sky130_fd_pr/res_high_po.sym} 3120 -240 0 0 {name=RBLEED W=1 L=59 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3120 -240 0 0 {name=RBLEED W=1.41 L=83.6 model=res_high_po spiceprefix=X mult=1}
 C {capa.sym} 3280 -240 0 0 {name=Cwire_rf value=50f}
 N 80 -480 3280 -480 {lab=RF}
 N 80 -360 620 -360 {lab=VDD}
@@ -322,8 +322,9 @@ N 3280 -480 3280 -270 {lab=RF}
 N 3280 -210 3280 0 {lab=VSS}
 T {switching core: last LO driver, series switch and baseband capacitor for each of the four paths} 80 -580 0 0 0.4 0.4 {}
 T {wire estimates go once the core is drawn} 380 30 0 0 0.2 0.2 {}
+T {bleed 19.5k, drawn at the kit's 1.41u width} 2980 -140 0 0 0.2 0.2 {}
 T {last inverter 18u/12u: about 50 ps gate rise at tt,
 and a strong pull-down so the gate is off
 before the next phase turns on} 440 -460 0 0 0.2 0.2 {}
-T {switch 48u: 16 ohm at tt, 29 ohm at slow_hot with the RF node at 0 V} 840 -430 0 0 0.2 0.2 {}
+T {switch 48u: 19 ohm at tt, 29 ohm at slow_hot with the RF node at 0 V} 840 -430 0 0 0.2 0.2 {}
 T {66 pF a path as 36 units of 30u x 30u, one instance each so that each unit draws its own mismatch} 780 30 0 0 0.2 0.2 {}

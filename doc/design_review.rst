@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before any circuit was drawn, from the requirement and the architecture alone.
 Each finding below was worked through a concrete case, and the architecture was changed before design work
 started. The last column names the test or signoff run in this repository that covers the finding. A second
-review of the same documents added findings 11 and 12.
+review of the same documents added findings 11 and 12. Findings 13 to 19 come from the review of the first whole
+mixer, which read its netlists, the raw files of every corner and of the mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -94,9 +95,64 @@ review of the same documents added findings 11 and 12.
      - A start-up path that fires once as VDD ramps leaves the bias cell dead after EN goes low and high, yet a
        settling time taken from VDD alone still passes.
      - serious
-     - settle_us is the larger of the settling times from VDD at 90% and from EN rising, both against a running
-       current that must lie in a stated range, and a run that never settles fails.
-     - Bench startup and rows startup, startup_current_low and startup_current_high of ``signoff/mixer.toml``.
-       The cell restarts after EN at every corner (settled currents after VDD and after EN agree within 0.02%).
-       The fixed current range of the two own rows is narrower than the designed corner spread (1.45 mA at
-       slow_cold, 3.09 mA at fast_hot), so both rows stand unmet in ``signoff/pending``.
+     - settle_us is the larger of the settling times from VDD at 90% and from EN rising, and it is left out when
+       either settled current stays below a running floor.
+     - Bench startup and row startup of ``signoff/mixer.toml``, the fault ``tests/faults/no_startup.patch`` on that
+       row, and ``tests/test_startup.py``. See also finding 17.
+   * - 13
+     - The I/Q phase error is set by near-minimum LO-path devices. Over 20 tt samples it has a standard deviation
+       of 0.53 degrees, and sample 17 reads 38.7 dB, under the 40 dB stretch row.
+     - serious
+     - The stages were found from the edge times at every stage output in all 20 samples. The first driver
+       stage's NMOS went from 0.5 µm to 2.5 µm and the NOR NMOS from 1 µm to 2 µm. The gain error that then
+       dominated came from the single-unit buffer loads, which became two pairs of units in series.
+     - Rows image_rejection and image_rejection_stretch (20 mismatch samples at tt) of ``signoff/mixer.toml``. The
+       stage analysis and the before and after figures are in the design notes.
+   * - 14
+     - The gap between adjacent gates at 0.3 V is 10 ps to 16 ps at fast_hot without mismatch, while mismatch at
+       tt moves edges by up to 19 ps. Mismatch ran only at tt.
+     - serious
+     - The resized LO path moves the edges far less under mismatch, and the overlap is printed for 20 mismatch
+       samples at fast_hot.
+     - ``make crossings`` (20 samples of bench tone at fast_hot with overlap_ps), recorded in the crossing notes.
+       Bench tone prints overlap_ps at every corner of ``signoff/mixer.toml``.
+   * - 15
+     - VBP carried about 100 pF of gate in weak inversion, so the start-up injector overshot (tails at 6.6 times
+       their final current at fast_cold), the IF was within 0.1% only near 0.8 µs while the benches measure from
+       0.5 µs, and the identical-path image rejection of 59 dB to 71 dB was that drift.
+     - serious
+     - The tails run at moderate inversion (450/0.5) from their own reference branch in the bias cell, the loop
+       devices have the pair's finger and length, and the injector is weak. VBP now carries about 4 pF of gate.
+     - Rows startup_peak (peak VDD current after EN over its settled value, at most 1.5) and if_drift (change of
+       the IF amplitude between the window halves, under 0.1%) at every corner of ``signoff/mixer.toml``.
+       ``tests/test_startup.py`` and ``tests/test_tone.py`` for the two figures.
+   * - 16
+     - The empty bins next to the IM3 products lay only 6 dB under them at fast_hot, so IIP3 there was uncertain by
+       about 1.5 dB.
+     - minor
+     - Bench twotone prints floor_dbc, the highest empty bin next to the IM3 products, and floor_margin_db, the
+       smaller IM3 product over it. The settled bias removed the drift that raised the floor.
+     - Row twotone_floor (at least 20 dB) at every corner of ``signoff/mixer.toml``, ``tests/test_twotone.py``.
+   * - 17
+     - The own rows startup_current_low and startup_current_high held a constant-g_m current to one range over
+       the corners, which its mobility spread can't meet, while a bias cell that never starts passed row startup
+       because the supply current settled to the leakage.
+     - serious
+     - The two rows were removed (recorded in the design notes). Below a running floor of 0.5 mA on the startup
+       bench's post line, settle_us is left out with a message, so the row fails and the run does not.
+     - Row startup with the fault ``tests/faults/no_startup.patch`` (the injector removed from the drawn bias
+       schematic), caught in the faults check of ``signoff/mixer.toml``. ``tests/test_startup.py`` has a dead
+       and a running case.
+   * - 18
+     - The six leaf schematics were written by scripts as grids of devices tied by labels, with no wires.
+     - serious
+     - The scripts were removed and the schematics drawn as circuits in xschem. Each netlist was shown equal to
+       the landed one with netgen before any size changed.
+     - The netgen comparison in the design notes (Drawn schematics). ``make`` netlists the drawn schematics.
+   * - 19
+     - The measurement refused a window whose end is one rounding short of the last time point, and the RF
+       bleed resistor was 1 µm wide, which is not a drawn width of the kit.
+     - minor
+     - A window end within half a time step of the last point is accepted. The bleed resistor is 1.41 µm by
+       83.6 µm, 19.5 kohm as before.
+     - ``tests/test_tone.py`` (test_window_end_one_rounding_short). The switch_core schematic.

@@ -15,16 +15,16 @@ The IF buffer (cell if_buffer) is a source-degenerated pfet_01v8 differential pa
 | Instance | Device | Size | Reason |
 |---|---|---|---|
 | XM1, XM2 | pfet_01v8 | W = 900 µm (180 fingers of 5 µm), L = 0.35 µm | g_m near 8 mS at 0.52 mA in moderate inversion, |Vth| near 1.0 V at fast_hot, r_o near 8 kohm |
-| XM3 | pfet_01v8 | W = 5175 µm (1035 fingers), L = 1 µm | tail, 22.5 times the bias reference, long so that the mirror holds at the low V_SD of slow_cold |
+| XM3 | pfet_01v8 | W = 450 µm (90 fingers), L = 0.5 µm | tail, 22.5 times XM16 of the bias cell, moderate inversion at about 1.1 µA per square |
 | XM4 | pfet_01v8 | W = 1 µm, L = 0.15 µm | pulls VBP to VDD while EN is low |
-| XRL1, XRL2 | res_high_po | W = 2.85 µm, L = 4.9 µm | one resistor unit, 0.70 kohm at tt |
+| XRL1A[1:0], XRL1B[1:0], XRL2A[1:0], XRL2B[1:0] | res_high_po | W = 2.85 µm, L = 4.9 µm | R_L of each side, two pairs of units in series, 0.70 kohm at tt |
 | XRS1[11:0], XRS2[11:0] | res_high_po | 12 units in parallel per side | R_S = R_L / 12 = 58 ohm |
 
 The gain is g_m·R_L / (1 + (g_m + g_mb)·R_S). Because the n-well is at VDD, the body transconductance (about a quarter of g_m) adds to the degeneration, so R_S is a twelfth of R_L rather than the ninth that the Architecture's formula (Blocks) gives without g_mb. The loop factor 1 + (g_m + g_mb)·R_S is then about 1.6, as the Architecture intends. Every resistor is a copy of the same unit, and R_B in the bias cell is two units in series, so the gain is a ratio of resistors once the bias holds g_m·R_B constant. The input capacitance is 1.3 pF to 1.5 pF per gate, about 2% of the 66 pF baseband capacitor. Estimated wire loads (Cwire_*) are 20 fF on each output, 40 fF on the tail node and 30 fF on VBP.
 
 ## Bias cell
 
-The bias cell (cell bias) is a pfet beta multiplier. The reference XM1 is diode connected at VBP, and XM2 is four times wider with R_B in its source. An nfet_01v8 mirror (XM5, XM6, L = 1 µm) forces equal currents in the two branches, so g_m of XM1 is set by R_B alone. XM1 runs at the same W/L and current per unit W/L as the buffer pair (900/0.35 divided by 11.25), so the pair's g_m tracks 1/R_B. The reference current is 46 µA at tt, and the cell draws 94 µA in all.
+The bias cell (cell bias) is a pfet beta multiplier. The reference XM1 is diode connected at VBR, and XM2 is four times wider with R_B in its source. An nfet_01v8 mirror (XM5, XM6, L = 1 µm) forces equal currents in the two branches, so g_m of XM1 is set by R_B alone. XM1 is made of the buffer pair's own 5 µm fingers at L = 0.35 µm, at the pair's W/L divided by 11.25 and at its current per finger, so the pair's g_m tracks 1/R_B. A third NMOS (XM15) copies the loop current into the diode XM16, whose gate is VBP, and each buffer tail is 22.5 times XM16. The tails and XM16 run at about 1.1 µA per square, in moderate inversion, so VBP carries about 4 pF of gate.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -34,18 +34,20 @@ The bias cell (cell bias) is a pfet beta multiplier. The reference XM1 is diode 
 
 | Instance | Device | Size | Function |
 |---|---|---|---|
-| XM1 | pfet_01v8 | W = 230 µm (46 fingers), L = 1 µm | reference, diode connected |
-| XM2 | pfet_01v8 | W = 920 µm, L = 1 µm | K = 4 |
+| XM1 | pfet_01v8 | W = 80 µm (16 fingers), L = 0.35 µm | reference, diode connected at VBR |
+| XM2 | pfet_01v8 | W = 320 µm (64 fingers), L = 0.35 µm | K = 4 |
+| XM15 | nfet_01v8 | W = 10 µm, L = 1 µm | copy of the loop current for the tail reference |
+| XM16 | pfet_01v8 | W = 20 µm (4 fingers), L = 0.5 µm | tail reference, diode connected at VBP |
 | XRB1, XRB2 | res_high_po | W = 2.85 µm, L = 4.9 µm | R_B, two load units in series (1.40 kohm at tt) |
 | XM5, XM6 | nfet_01v8 | W = 10 µm, L = 1 µm | current mirror, XM6 diode connected at VN |
 | XM10, XM11 | pfet_01v8, nfet_01v8 | minimum | EN inverter (ENB) |
-| XM12, XM13 | pfet_01v8, nfet_01v8 | W = 1 µm, L = 0.15 µm | hold VBP at VDD and VN at VSS while EN is low |
+| XM12, XM13 | pfet_01v8, nfet_01v8 | W = 1 µm, L = 0.15 µm | hold VBR at VDD and VN at VSS while EN is low |
 | XM8 | pfet_01v8 | W = 0.42 µm, L = 8 µm | start-up, weak pull-up of XS while EN is high |
 | XM9 | nfet_01v8 | W = 4 µm, L = 1 µm | start-up, pulls XS low once VN is up |
 | XM14 | nfet_01v8 | W = 0.5 µm, L = 0.15 µm | start-up, holds XS low while EN is low |
-| XM7 | nfet_01v8 | W = 4 µm, L = 0.5 µm | start-up injector, pulls VBP and its tail gates down while XS is high |
+| XM7 | nfet_01v8 | W = 0.5 µm, L = 1 µm | start-up injector, weak, pulls VBR down while XS is high |
 
-While EN is low, XM12 and XM13 hold the loop in its zero-current state and XM14 holds XS low. When EN rises (or VDD ramps up with EN tied to it), XM8 lifts XS, XM7 pulls VBP down, both branches conduct, VN rises and XM9 pulls XS back to about 10 mV, which turns XM7 off. The start-up therefore fires at every rising edge of EN and not only on the supply ramp. With XM7 removed, the cell stays at zero current after the VDD ramp and after EN rises at all five corners (reference current below 5 pA), so removing the start-up path is a real fault.
+While EN is low, XM12 and XM13 hold the loop in its zero-current state and XM14 holds XS low. When EN rises (or VDD ramps up with EN tied to it), XM8 lifts XS, XM7 pulls VBR down, both branches conduct, VN rises and XM9 pulls XS back to about 10 mV, which turns XM7 off. The start-up therefore fires at every rising edge of EN and not only on the supply ramp. The injector is far weaker than the loop, so it only starts the loop and the loop settles with no overshoot. While EN is low the buffers' XM4 hold VBP at VDD. With XM7 removed, the present cell stays at zero current after EN rises at all five corners (scratch runs of the startup bench), so removing the start-up path is a real fault. The supply ramp alone started it at tt, slow_hot and fast_hot.
 
 ## Headroom study
 
@@ -62,6 +64,8 @@ The threshold of the input device was read from the operating point with the gat
 The drain rule of the Architecture (Budgets, Headroom) is V_D + peak drain swing + peak gate swing ≤ |Vtp| - 0.1 V. At the two-tone level each gate swings ±36 mV and each drain ±0.13 V, so the rule asks for a resting margin V_G + |Vth| - V_D of at least 0.27 V. With pfet_01v8 at L = 0.35 µm the drain sits at 0.466 V at fast_hot and 0.431 V at slow_hot, so the rule holds with 0.27 V to spare at both. At L = 0.15 µm the same device would miss it by about 0.08 V at fast_hot, which is why the pair is not minimum length. The tail keeps V_SD = 0.40 V at slow_cold with pfet_01v8. The hvt device would add about 0.07 V to the source and take that from the tail, and it is not needed, so the pair is pfet_01v8.
 
 ## Verification
+
+The figures in this section are those of the first cut (tails 5175 µm by 1 µm, XM1 230 µm by 1 µm, a 4 µm by 0.5 µm injector and single-unit loads). The present cell's figures are in the design notes and the README.
 
 Each figure below is from a scratch testbench, run with `signoff sim` on the schematic netlists at each corner. The decks are not part of the project. Deck dc.sp holds the bias cell and two buffers (I and Q) with all inputs at 0 V DC and 1 pF on every output, and runs .op, .ac and .noise (default sparse solver). Deck startup.sp ramps VDD from 0 V over 10 µs with EN tied to it, takes EN low at 40 µs and high again at 60 µs, and runs to 80 µs. Deck nostart.sp repeats startup.sp with XM7 removed from a copy of the bias netlist.
 
@@ -88,7 +92,7 @@ The margin is the same for all four input devices because the two buffers and bo
 
 A transient can read a pfet's threshold at every time point with `.save @m.PATH.xm1.msky130_fd_pr__pfet_01v8[vth]`, for example `.save @m.xdut.xbuf.xm1.msky130_fd_pr__pfet_01v8[vth]`. In ngspice 45 the vector appears under exactly that name, in lower case, and the kit's pfet returns a positive value (|Vth|). It was run in startup.sp on @m.xi.xm1.msky130_fd_pr__pfet_01v8[vth].
 
-The crossing of slow transistors with low resistors and of fast transistors at low supply was not run. The mismatch of the two buffers' gain was not run.
+The crossings of slow transistors with low resistors and of fast transistors at low supply are run by `make crossings` (crossing notes). The mismatch of the two buffers' gain is part of the image rejection samples (design notes).
 
 ## Start-up in the mixer
 
@@ -106,7 +110,7 @@ The stronger injector pulls VBP below its final value, so in the tone bench at t
 
 ## Open items
 
-The input noise is 3.67 nV/rtHz at slow_hot and 3.17 nV/rtHz at fast_hot. Both are within the 3.8 nV/rtHz that the Architecture's noise estimate (Budgets, Noise) assumes at slow_hot, but above the 3.3 nV/rtHz that holds at tt. The tail is large (5175 µm by 1 µm), so VBP carries about 50 pF of gate capacitance (22 pF per tail at tt), which the layout must allow for.
+The input noise is 3.67 nV/rtHz at slow_hot and 3.17 nV/rtHz at fast_hot. Both are within the 3.8 nV/rtHz that the Architecture's noise estimate (Budgets, Noise) assumes at slow_hot, but above the 3.3 nV/rtHz that holds at tt. The first cut's tails (5175 µm by 1 µm) put about 50 pF on VBP. The present tails carry about 2 pF each.
 
 ## Design failures met
 

@@ -28,6 +28,67 @@ configurations run at ngspice's default reltol = 1e-3. At tt the tone figures ag
 two-tone figures within 0.07 dB (IIP3 -6.18 dBm against -6.24 dBm, saturation margins within 0.4 mV), and the
 transient takes 98 s to 108 s.
 
+**Image rejection set by the LO path.** The first whole mixer read 38.7 dB of image rejection on its worst tt
+mismatch sample (sample 17, signoff run of the landed design), under the 40 dB stretch row, with an I/Q phase error
+of 0.53 degrees standard deviation. To find the stages that set it, a scratch copy of the tone deck saved every
+stage output (divider, NOR, the three driver stages, the last inverter) and ran 40 ns at tt for seeds 1 to 20 with
+the kit's mismatch models, as signoff draws its samples. The shift of each edge against the nominal run was split
+into the increments of each stage, and the increments common to the four paths were removed, because only the
+differences between paths make a phase error. An image rejection was also estimated from the conductance-weighted
+first harmonic of each gate waveform. It read 38.3 dB for sample 17 against 38.7 dB from the whole mixer, so the LO
+path alone explains the worst sample. The decks were scratch testbenches and are not part of the project.
+
+| Stage, edge | Spread before (ps) | Spread after (ps) |
+|---|---|---|
+| driver stage 1, turn-on (its NMOS pulls X1 down) | 6.81 | 1.25 |
+| NOR, turn-off (one NMOS pulls P down) | 3.44 | 1.42 |
+| driver stage 2, turn-on (its weak PMOS) | 1.46 | 1.10 |
+| driver stage 1, turn-off | 1.02 | 0.73 |
+| divider, NOR turn-on, stage 3, last inverter | 0.2 to 0.9 | 0.2 to 0.9 |
+
+Spread is the standard deviation over the 20 samples and four paths. The first driver stage's NMOS (0.5 µm, the
+weak device that delayed the turn-on) and the NOR NMOS (1 µm) dominated. Making the weak device longer at the same
+W/L (2 µm by 0.6 µm) cut its spread to 0.8 ps, but every gate then turned on later at the slow corners, and the
+share of the period above 0.3 V at slow_hot fell from 0.226 to 0.211, which would cost the bandwidth at slow_hot
+its margin. A sweep of 22 variants of stage 1, stage 2 and the NOR NMOS (W and L) showed that, for a given gap at
+fast_hot, the landed sizing already gave the widest window at slow_hot, because any delay-based skew grows about four
+times from fast_hot to slow_hot. The chosen sizes keep the landed timing and widen the devices at L = 0.15 µm:
+stage 1's NMOS is 2.5 µm and the NOR NMOS are 2 µm. The stage-1 inverter now pulls down hard, and the turn-on delay
+comes from the NOR's PMOS stack, the weak PMOS of stage 2 and the last inverter.
+
+| Figure (nominal, scratch LO deck) | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| gap between adjacent gates at 0.3 V, before (ps) | 34.8 | 102.2 | 56.2 | 19.6 | 16.5 |
+| gap between adjacent gates at 0.3 V, after (ps) | 32.0 | 97.5 | 53.6 | 18.4 | 11.9 |
+| share of the period above 0.3 V, before | 0.235 | 0.207 | 0.226 | 0.242 | 0.243 |
+| share of the period above 0.3 V, after | 0.236 | 0.207 | 0.225 | 0.242 | 0.245 |
+
+The estimate from the gate waveforms then read 49.6 dB for the worst of the 20 samples. The whole mixer read 41.6 dB
+(scratch runs of the tone bench, seeds 1 to 20), because the I/Q gain error, 0.07 dB standard deviation, now set
+the worst samples. The power rose by 0.01 mW.
+
+**Buffer load mismatch.** The gain error between I and Q came mostly from the load resistors. Each R_L was one
+res_high_po unit of 2.85 µm by 4.9 µm, and the kit's mismatch model gives such a unit about 0.8% (0.55% from the
+body, 2.06% µm over the square root of its area, and about 0.6% from its head), which is 0.07 dB between the I and Q
+gains. R_L is now two pairs of the same unit in series, the same resistance from four units, so the gain is still a
+ratio of identical units (R_S is twelve in parallel, R_B two in series). The worst of the 20 scratch samples then read
+44.4 dB (sample 5, whose 0.62 degree phase error now dominates) and the median 51.3 dB. The figures of the sign-off
+run are in the README.
+
+**Enable overshoot and an unsettled window.** The tails (5175 µm by 1 µm each) and the loop devices (230 µm and
+920 µm by 1 µm) put about 100 pF of gate on VBP in weak inversion, so the strong injector that brought the bias up
+in time overshot, by 3.9 times in supply current at slow_cold, and the IF amplitude still moved inside the window.
+The bias cell was rebuilt. The loop devices M1 and M2 have the buffer pair's 5 µm finger and 0.35 µm length, so the
+reference matches the pair more closely than before, and they carry about 1 pF. A copy of the loop current (M15)
+feeds a diode-connected tail reference M16 (20 µm by 0.5 µm), and each tail is 22.5 times M16 (450 µm by 0.5 µm)
+at about 1.1 µA per square, which is moderate inversion (g_m/I_D near 10 per volt). VBP carries about 4 pF. The
+injector M7 is 0.5 µm by 1 µm, so it can only nudge the loop, which then comes up on its own. In scratch runs of the
+startup bench the peak supply current after EN was at most 1.33 times its settled value (fast_cold, a short spike
+of the digital gates at the EN edge), and the current was within 5% 0.05 µs to 0.11 µs after EN. The IF amplitude
+then changed by less than 0.001% between the two halves of the window, and identical paths read 99 dB to 112 dB of
+image rejection. The running current rose 2% at tt and 10% at fast_hot, because the tails' 0.5 µm length lets the
+tail current follow its V_SD more than before.
+
 ## Decisions
 
 **Drawn schematics.** The six leaf cells were first written by scripts as grids of devices tied by net labels. They
@@ -74,3 +135,27 @@ dialect and has misread ngspice files with more than one plot ("ReadRaw function
 and ltspice (ltspice_pytool) needs ngspice's double-precision values declared by hand before it parses. The own
 reader takes the binary and the ASCII layout, checks the data against the header's point count, and fails on a
 missing, cut or garbled file.
+
+**Start-up rows.** Two own rows held the settled supply current after the VDD ramp and after EN to 1.5 mA at least
+and 3.0 mA at most. They were never met (1.447 mA at slow_cold and 3.091 mA at fast_hot in the signoff run of the
+landed design), because a constant-g_m current follows the mobility, and they could not tell a dead cell from a
+running one better than settle_us. They were removed. The startup bench's post line now gives a running floor of
+0.5 mA, three decades above the idle current. Below it settle_us is left out and the reason goes to stderr, so the
+row startup fails while the run stands. The ratio of the settled currents after EN and after the ramp is printed as
+restart_ratio with no row, and the peak after EN over its settled value (peak_ratio) has its own row, startup_peak,
+at most 1.5.
+
+**IF drift.** The tone bench prints drift_pct, the change of the 2 MHz amplitude on differential I from the first
+half of the window to the second, in percent of the second. Its own row, if_drift, holds it under 0.1% at every
+corner. With the rebuilt bias it reads under 0.001%, so the window stays at 0.5 µs to 1.5 µs.
+
+**Two-tone floor.** The bins within two bins of each IM3 product that hold no odd product of third order or lower
+count as empty. Even-order products cancel in the differential output of the balanced circuit, so the bin at the
+sum of the two tones counts as empty too. For the bench's 2 MHz and 3 MHz tones in a 1 µs window this is the 5 MHz
+bin. The bench prints floor_dbc and floor_margin_db, the smaller IM3 product over the floor, and the own row
+twotone_floor holds the margin at 20 dB at least.
+
+**Crossings.** Each crossing is a corner of the sign-off configuration with one condition flipped: fast transistors
+hot at 1.62 V with low resistors and capacitors, slow_hot with low resistors and capacitors, and fast_cold with high
+resistors and capacitors. `make crossings` runs them with `signoff sim` from benches/crossings.toml, which is not a
+sign-off configuration, and the results are in the crossing notes.

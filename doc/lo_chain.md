@@ -40,21 +40,21 @@ Each phase is a NOR3 of one I-side input, one Q-side input and ENB:
 | P2 | I, QB, ENB | I | QB |
 | P3 | I, Q, ENB | Q | I |
 
-A phase starts on the falling edge of its starting input. In every gate the PMOS stack is, from VDD, ENB, then the ending input, then the starting input next to the output, so every phase starts through the same stack position and the I-started and Q-started phases have the same delay. ENB never switches while the mixer runs, and its device at the supply end keeps the stack's internal nodes charged. The PMOS are 6 µm (2 fingers) each and the NMOS 1 µm. A narrower stack made the rise far slower at slow_cold than at the fast corners, which spread the phase width over corners (see Design history). The EN inverter (MPE 2 µm, MNE 1 µm) drives the eight ENB gates. Each output carries a 20 fF estimate of the route to its driver (Cwire_p0 to Cwire_p3).
+A phase starts on the falling edge of its starting input. In every gate the PMOS stack is, from VDD, ENB, then the ending input, then the starting input next to the output, so every phase starts through the same stack position and the I-started and Q-started phases have the same delay. ENB never switches while the mixer runs, and its device at the supply end keeps the stack's internal nodes charged. The PMOS are 6 µm (2 fingers) each and the NMOS 2 µm, twice the first cut, because the NMOS that ends a phase gave the second largest share of the phase error under mismatch (see the design notes). A narrower stack made the rise far slower at slow_cold than at the fast corners, which spread the phase width over corners (see Design history). The EN inverter (MPE 2 µm, MNE 1 µm) drives the eight ENB gates. Each output carries a 20 fF estimate of the route to its driver (Cwire_p0 to Cwire_p3).
 
 ## LO driver and last inverter
 
-lo_driver is three inverters (MP1/MN1 1.5/0.5 µm, MP2/MN2 1.6/2 µm, MP3/MN3 10/4 µm), so Y is the inverted phase (LkB). Stage 3 drives the 30 fF wire estimate in the core and the last inverter. The last inverter in switch_core (MP0 to MP3 18 µm in 6 fingers, MN0 to MN3 12 µm in 4 fingers) drives the 48 µm switch gate, about 100 fF. The four copies of both are identical.
+lo_driver is three inverters (MP1/MN1 1.5/2.5 µm, MP2/MN2 1.6/2 µm, MP3/MN3 10/4 µm), so Y is the inverted phase (LkB). Stage 3 drives the 30 fF wire estimate in the core and the last inverter. The last inverter in switch_core (MP0 to MP3 18 µm in 6 fingers, MN0 to MN3 12 µm in 4 fingers) drives the 48 µm switch gate, about 100 fF. The four copies of both are identical.
 
 ## Non-overlap
 
 Adjacent switch gates must never both be above 0.3 V, because a switch conducts from about V_tn. The turn-off of phase k and the turn-on of phase k+1 come from the same divider event (for P0 and P1 the slave edge, where Q rises and QB falls), so the margin is set by the difference between the turn-on and turn-off paths. Three things make the turn-on path slower:
 
 - The NOR rises through three series PMOS and falls through one NMOS.
-- The first two driver stages are skewed (weak NMOS in stage 1, weak PMOS in stage 2), and both lie on the turn-on path.
+- Driver stage 2 has a weak PMOS on the turn-on path. Stage 1 pulls down hard (2.5 µm NMOS), because its first-cut weak NMOS (0.5 µm) set most of the phase error under mismatch.
 - The last inverter's 12 µm pull-down turns a gate off in 22 ps to 37 ps (20% to 80%), faster than the 41 ps to 62 ps turn-on, so a gate is below 0.3 V early.
 
-The divider adds the opposite skew, because its output rise is slower than its fall. The sizes were set so that the gap at 0.3 V is smallest at the fast corners, where the edges are fastest, and the fraction of time above 0.3 V stays between 0.21 and 0.24. The four phases are identical in the schematic, so their widths and spacings differ only by numerical noise. Device mismatch was not simulated.
+The divider adds the opposite skew, because its output rise is slower than its fall. The sizes were set so that the gap at 0.3 V is smallest at the fast corners, where the edges are fastest, and the fraction of time above 0.3 V stays between 0.21 and 0.24. The four phases are identical in the schematic, so their widths and spacings differ only by numerical noise. Under mismatch the gap at fast_hot is recorded by `make crossings` in the crossing notes.
 
 ## Enable and reset
 
@@ -63,6 +63,8 @@ While EN is low, the enable devices open both clocked stacks and the reset devic
 EN is asynchronous to the clock. When it rises while CK_N is high, the slave is open in state (0,0) and P3 may produce a runt, which the drivers filter. When it rises while CK_P is high, the master writes I = 1 at once and the sequence starts from P0 or P1. A release close to a clock edge can leave the first phase after release stretched (741 ps above 0.3 V at slow_cold, against 476 ps in steady state). No overlap was seen after either release instant at any corner.
 
 ## Simulated figures
+
+The table below is that of the first-cut sizes (stage 1 NMOS 0.5 µm, NOR NMOS 1 µm). The gaps and shares of the present sizes are in the design notes (Image rejection set by the LO path), and the phase widths of every corner are printed by the tone bench.
 
 The figures come from a chain testbench run with ngspice through `signoff sim` at each corner. It contains divider, phase_gen, four lo_driver and switch_core, with RF tied to ground through 50 ohm. The clock comes from two complementary 0 V to VDD pulse sources with 50 ps edges through 50 ohm each (period 1.1576 ns), and EN rises at 5 ns with the clock running. The transient is 60 ns with a 5 ps maximum step, and the figures are taken over 16 LO periods from 20 ns. The testbench is a scratch deck and is not kept in the repository. Power is that of divider, phase_gen, the four lo_driver and the four last inverters, without the clock source.
 

@@ -31,8 +31,8 @@ mixer, which read its netlists, the raw files of every corner and of the mismatc
      - serious
      - Pair n-well at VDD, moderate inversion, light degeneration, two-tone level -30 dBm, a drain rule that
        includes both swings, then the hvt device or a lifted common mode if the rule does not close.
-     - Bench tone prints the saturation margin of each input device at rest (sat_margin_*_mv, 503 mV at least,
-       at fast_hot), and bench twotone at the two-tone peaks (383 mV at least, at fast_hot), at every corner of
+     - Bench tone prints the saturation margin of each input device at rest (sat_margin_*_mv, 472 mV at least,
+       at fast_hot), and bench twotone at the two-tone peaks (344 mV at least, at fast_hot), at every corner of
        ``signoff/mixer.toml``. Rows gain (fast_hot, slow_hot) and iip3 at every corner. The device choice is
        recorded in the buffer notes.
    * - 3
@@ -82,8 +82,9 @@ mixer, which read its netlists, the raw files of every corner and of the mismatc
      - A 45 minute CI ceiling against a 30 minute aim, and a clocked 10 us start-up ramp of about 40 CPU minutes
        a corner.
      - minor
-     - Whole-circuit transients of at most 4 CPU minutes, the start-up bench with the clock static.
-     - Bench startup (static clock). The CPU time of each transient is in its run.log.
+     - Whole-circuit transients of at most 2.5 CPU minutes at tt, the start-up bench with the clock static.
+     - Bench startup (static clock). The analysis time of each transient is in its run.log (90 s to 117 s in the
+       CI run recorded in the README), and the README records the CI wall time.
    * - 11
      - Gain and image rejection are judged only on the schematic core. Drawn L1B and L3B lines 30 ps slower than
        L0B and L2B would cost 4.7 degrees and miss 30 dB of image rejection, while core_response would still pass.

@@ -96,21 +96,22 @@ The crossings of slow transistors with low resistors and of fast transistors at 
 
 ## Start-up in the mixer
 
-The startup bench of the mixer configuration ramps VDD over 10 µs with EN following it, takes EN low at 25 µs and high at 30 µs, and holds the clock static. Settling is the last time the VDD current leaves ±5% of its final value, counted from VDD at 90% or from the EN edge (0 means it was already inside before VDD reached 90%). The figures are from `signoff run signoff/mixer.toml` on the schematic netlists.
+The startup bench of the mixer configuration ramps VDD over 10 µs with EN following it, takes EN low at 25 µs and high at 30 µs, and holds the clock static. Settling is the last time the VDD current leaves ±5% of its final value, counted from VDD at 90% or from the EN edge. Below a settled current of 0.5 mA the bias counts as not started and no settling time is given. The figures are from the CI run recorded in the README, on the schematic netlists.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Settling after VDD reaches 90% (µs) | 0 | 0.03 | 0 | 0 | 0 |
-| Settling after EN rises (µs) | 0.63 | 0.87 | 0.36 | 0.39 | 0.35 |
-| VDD current after the VDD ramp (mA) | 2.157 | 1.447 | 2.158 | 2.104 | 3.091 |
-| VDD current after EN rises again (mA) | 2.158 | 1.447 | 2.158 | 2.104 | 3.091 |
-| VDD current, EN low (µA) | 0.08 | 0.04 | 0.36 | 0.15 | 17.4 |
+| Settling after VDD reaches 90% (µs) | 0.30 | 0.52 | 0.15 | 0.43 | 0.15 |
+| Settling after EN rises (µs) | 0.07 | 0.10 | 0.08 | 0.06 | 0.05 |
+| VDD current after the VDD ramp (mA) | 2.200 | 1.360 | 2.214 | 2.194 | 3.384 |
+| VDD current after EN rises again (mA) | 2.201 | 1.360 | 2.215 | 2.195 | 3.384 |
+| Peak VDD current after EN over its settled value | 1.02 | 1.02 | 1.01 | 1.33 | 1.01 |
+| VDD current, EN low (µA) | 0.07 | 0.02 | 0.33 | 0.09 | 17.3 |
 
-The stronger injector pulls VBP below its final value, so in the tone bench at tt the tails peak at about three times their current some 65 ns after EN, and the loop brings them within 5% about 0.4 µs after EN (see the waveform notes).
+The peak at fast_cold is a short spike of the digital gates at the EN edge. The bias currents themselves rise with no overshoot of the tails (waveform notes).
 
 ## Open items
 
-The input noise is 3.67 nV/rtHz at slow_hot and 3.17 nV/rtHz at fast_hot. Both are within the 3.8 nV/rtHz that the Architecture's noise estimate (Budgets, Noise) assumes at slow_hot, but above the 3.3 nV/rtHz that holds at tt. The first cut's tails (5175 µm by 1 µm) put about 50 pF on VBP. The present tails carry about 2 pF each.
+The input noise of the first cut is 3.67 nV/rtHz at slow_hot and 3.17 nV/rtHz at fast_hot, and the present cell has not been run through .noise yet. Both figures are within the 3.8 nV/rtHz that the Architecture's noise estimate (Budgets, Noise) assumes at slow_hot, but above the 3.3 nV/rtHz that holds at tt. The first cut's tails (5175 µm by 1 µm) put about 50 pF on VBP. The present tails carry about 2 pF each.
 
 ## Design failures met
 

@@ -2,13 +2,14 @@ SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := divider phase_gen lo_driver switch_core if_buffer bias
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff crossings clean
+.PHONY: all netlists layout extracted test signoff crossings clean
 
-all: netlists
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -19,10 +20,24 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 
+# the switch core's layout, with each path's centroid and edge count; magic goes on after a
+# Tcl error or a contact that does not fit, so its log is read too
+layout:
+	@mkdir -p build
+	rm -f build/switch_core.gds build/switch_core.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/switch_core.tcl </dev/null 2>&1 | tee build/switch_core.layout.log | grep '^path '
+	! grep -q 'Error\|problems occurred' build/switch_core.layout.log
+	test -s build/switch_core.gds && test -s build/switch_core.lef
+
+# Magic's flat extraction of the core, matched against the schematic, with each transistor's fingers joined
+extracted: netlists layout
+	signoff extract signoff/switch_core.toml switch_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/switch_core.spice build/switch_core.extracted.spice
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout extracted
 	signoff run signoff/mixer.toml
 	signoff run signoff/switch_core.toml
 

@@ -15,7 +15,6 @@ C {opin.sym} 3420 -320 0 0 {name=p8 lab=B2}
 C {opin.sym} 3420 -280 0 0 {name=p9 lab=B3}
 C {iopin.sym} 80 -360 0 1 {name=p10 lab=VDD}
 C {iopin.sym} 80 0 0 1 {name=p11 lab=VSS}
-C {capa.sym} 440 -100 0 0 {name=Cwire_l0b value=30f}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP0
 W=18
 L=0.15
@@ -62,7 +61,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -100 0 0 {name=XC0[35:0] model=cap_mim_m3_
 C {lab_wire.sym} 700 -200 0 0 {name=l1 lab=G0}
 C {lab_pin.sym} 900 -150 0 1 {name=l2 lab=B0}
 C {lab_pin.sym} 1080 -200 0 0 {name=l3 lab=L1B}
-C {capa.sym} 1120 -100 0 0 {name=Cwire_l1b value=30f}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=MP1
 W=18
 L=0.15
@@ -110,7 +108,6 @@ C {lab_pin.sym} 1300 -360 0 0 {name=l4 lab=VDD}
 C {lab_wire.sym} 1380 -200 0 0 {name=l5 lab=G1}
 C {lab_pin.sym} 1580 -150 0 1 {name=l6 lab=B1}
 C {lab_pin.sym} 1760 -200 0 0 {name=l7 lab=L2B}
-C {capa.sym} 1800 -100 0 0 {name=Cwire_l2b value=30f}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 -300 0 0 {name=MP2
 W=18
 L=0.15
@@ -158,7 +155,6 @@ C {lab_pin.sym} 1980 -360 0 0 {name=l8 lab=VDD}
 C {lab_wire.sym} 2060 -200 0 0 {name=l9 lab=G2}
 C {lab_pin.sym} 2260 -150 0 1 {name=l10 lab=B2}
 C {lab_pin.sym} 2440 -200 0 0 {name=l11 lab=L3B}
-C {capa.sym} 2480 -100 0 0 {name=Cwire_l3b value=30f}
 C {sky130_fd_pr/pfet_01v8.sym} 2640 -300 0 0 {name=MP3
 W=18
 L=0.15
@@ -206,14 +202,11 @@ C {lab_pin.sym} 2660 -360 0 0 {name=l12 lab=VDD}
 C {lab_wire.sym} 2740 -200 0 0 {name=l13 lab=G3}
 C {lab_pin.sym} 2940 -150 0 1 {name=l14 lab=B3}
 C {sky130_fd_pr/res_high_po.sym} 3120 -240 0 0 {name=RBLEED W=1.41 L=83.6 model=res_high_po spiceprefix=X mult=1}
-C {capa.sym} 3280 -240 0 0 {name=Cwire_rf value=50f}
-N 80 -480 3280 -480 {lab=RF}
+N 80 -480 3120 -480 {lab=RF}
 N 80 -360 620 -360 {lab=VDD}
-N 80 0 3280 0 {lab=VSS}
+N 80 0 3120 0 {lab=VSS}
 N 80 -200 440 -200 {lab=L0B}
 N 440 -200 540 -200 {lab=L0B}
-N 440 -200 440 -130 {lab=L0B}
-N 440 -70 440 0 {lab=VSS}
 N 540 -300 580 -300 {lab=L0B}
 N 540 -300 540 -200 {lab=L0B}
 N 540 -200 540 -100 {lab=L0B}
@@ -238,8 +231,6 @@ N 820 -200 960 -200 {lab=VSS}
 N 960 -200 960 0 {lab=VSS}
 N 1080 -200 1120 -200 {lab=L1B}
 N 1120 -200 1220 -200 {lab=L1B}
-N 1120 -200 1120 -130 {lab=L1B}
-N 1120 -70 1120 0 {lab=VSS}
 N 1220 -300 1260 -300 {lab=L1B}
 N 1220 -300 1220 -200 {lab=L1B}
 N 1220 -200 1220 -100 {lab=L1B}
@@ -264,8 +255,6 @@ N 1500 -200 1640 -200 {lab=VSS}
 N 1640 -200 1640 0 {lab=VSS}
 N 1760 -200 1800 -200 {lab=L2B}
 N 1800 -200 1900 -200 {lab=L2B}
-N 1800 -200 1800 -130 {lab=L2B}
-N 1800 -70 1800 0 {lab=VSS}
 N 1900 -300 1940 -300 {lab=L2B}
 N 1900 -300 1900 -200 {lab=L2B}
 N 1900 -200 1900 -100 {lab=L2B}
@@ -290,8 +279,6 @@ N 2180 -200 2320 -200 {lab=VSS}
 N 2320 -200 2320 0 {lab=VSS}
 N 2440 -200 2480 -200 {lab=L3B}
 N 2480 -200 2580 -200 {lab=L3B}
-N 2480 -200 2480 -130 {lab=L3B}
-N 2480 -70 2480 0 {lab=VSS}
 N 2580 -300 2620 -300 {lab=L3B}
 N 2580 -300 2580 -200 {lab=L3B}
 N 2580 -200 2580 -100 {lab=L3B}
@@ -318,10 +305,8 @@ N 3120 -480 3120 -270 {lab=RF}
 N 3120 -210 3120 0 {lab=VSS}
 N 3100 -240 3060 -240 {lab=VSS}
 N 3060 -240 3060 0 {lab=VSS}
-N 3280 -480 3280 -270 {lab=RF}
-N 3280 -210 3280 0 {lab=VSS}
 T {switching core: last LO driver, series switch and baseband capacitor for each of the four paths} 80 -580 0 0 0.4 0.4 {}
-T {wire estimates go once the core is drawn} 380 30 0 0 0.2 0.2 {}
+T {drawn in layout/switch_core.tcl; wires come from its extraction} 380 30 0 0 0.2 0.2 {}
 T {bleed 19.5k, drawn at the kit's 1.41u width} 2980 -140 0 0 0.2 0.2 {}
 T {last inverter 18u/12u: about 50 ps gate rise at tt,
 and a strong pull-down so the gate is off

@@ -14,6 +14,16 @@ xdrv3 P3 L3B VDD VSS lo_driver
 
 xcore RF L0B L1B L2B L3B B0 B1 B2 B3 VDD VSS switch_core
 
+* routes between blocks that are not drawn yet: driver to core, core to buffer
+cwire_l0b L0B VSS 30f
+cwire_l1b L1B VSS 30f
+cwire_l2b L2B VSS 30f
+cwire_l3b L3B VSS 30f
+cwire_b0 B0 VSS 20f
+cwire_b1 B1 VSS 20f
+cwire_b2 B2 VSS 20f
+cwire_b3 B3 VSS 20f
+
 * baseband, Q = B3 - B1 so that the upper sideband reads as a positive IF
 xbias EN VBP VDD VSS bias
 xbufi B0 B2 IP IN VBP EN VDD VSS if_buffer

@@ -1,0 +1,61 @@
+# Switch core layout
+
+The switch core is drawn by layout/switch_core.tcl, a Magic script that places the kit's device generators
+(nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po_1p41) and draws the wiring between them. `make layout` writes
+build/switch_core.mag with its device cells, build/switch_core.gds and the abstract build/switch_core.lef, and prints
+each path's unit count, centroid and edge count. The core is 390.3 µm by 443.9 µm. The picture below is drawn from
+the GDS by doc/plots/layout.py, which traces each capacitor unit's top plate to its B label.
+
+![switch core](plots/switch_core_layout.png)
+
+## Floorplan
+
+| Region | Content |
+|---|---|
+| top, 390 µm by 378 µm | 12 by 12 array of 30 µm by 30 µm MIM units at 32.5 µm by 31.5 µm pitch, one met3 bottom-plate sheet on VSS |
+| under the array | four met4 collectors, B0 nearest the array, each 3 µm wide and labelled at the right edge |
+| below the collectors | RF feed, trunk and branches on met4, the bleed resistor along the feed |
+| bottom, centred under the array | four identical slices of last inverter, switch, gate line and B riser, 18 µm apart |
+| bottom edge | L0B to L3B on met1, one at the foot of each slice; VDD and VSS rails on met3 |
+
+## Capacitor array
+
+Each 2 by 2 block of the array holds one unit of every path, with the I pair (B0, B2) and the Q pair (B1, B3) on its
+diagonals, so the two capacitors of a differential pair are never more than one block apart. The block comes in
+four rotations and each is used nine times, which puts the centroid of every path at the array's centre, exactly
+on the drawn grid. The rotations are arranged so that every path has 11 of the 44 units on the array's edge and
+second moments within 2% of each other, so no dummy ring is needed. `make layout` prints, for every path, 36 units,
+a centroid offset of 0.000 µm in x and y, and 11 units on the edge.
+
+Every unit's top plate (met4) rises through via4 to a 2 µm met5 column line of its own path. Each column carries
+four lines, one a path, and the order of the four turns by one place from column to column, so every pair of paths
+lies side by side equally often. Each line drops onto its path's collector at the foot of the array.
+
+## Slices
+
+Each slice is the last driver stage (MP 18/0.15 in 6 fingers, MN 12/0.15 in 4 fingers) under its switch (MS
+48/0.15 in 16 fingers of 3 µm). Every gate finger is joined to the others by poly bars at both ends, and met1 bars
+join the gate contacts. The switch's eight inner strips carry RF and its nine outer and alternate strips carry B,
+so the RF node sees the smaller junction. Four met2 straps (two RF, two B) cross the switch, with B leaving on the
+left to the B riser and RF on the right to the RF tree. Every guard ring is tied to its own supply through the
+source strap that crosses it.
+
+The gate line runs on met2 up the right side of the slice, from the inverter's drain straps to the switch's gate
+bar, with a VSS shield beside it. Every gate line is the same shape and has its own inverter on one side and its
+own shield on the other. Each B riser runs on met3 from the switch to the collector nearest the array, so all four
+are the same length, and drops through via3 onto its own collector. A VSS shield on met3 runs beside each riser up
+to the bottom-plate sheet. The RF tree reaches each switch through one branch, one trunk arm and one feed, the same
+length for all four.
+
+## Extraction
+
+## Design history
+
+**Layout drawn over the last run.** The second build of the script shorted B0 to B3 to VSS. Magic's `load` read the
+build/switch_core.mag of the previous run and the script painted the new geometry over it. The script now deletes
+the last run's cells before it loads the top cell.
+
+**Unequal coupling between the B nodes.** The first array ran 3 µm met5 lines in the same order (B0, B1, B2, B3) in
+every column. The extraction gave 0.98 pF between neighbouring lines' paths (B0-B1, B1-B2, B2-B3) but 0.81 pF
+between B3 and B0, so an I signal coupled 0.17 pF into one Q node. Lines of 2 µm whose order turns from column to
+column give equal coupling between all four neighbouring pairs.

@@ -31,7 +31,7 @@ layout:
 
 # Magic's flat extraction of the core, matched against the schematic, with each transistor's fingers joined
 extracted: netlists layout
-	signoff extract signoff/switch_core.toml switch_core
+	signoff extract -D joined= signoff/switch_core.toml switch_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/switch_core.spice build/switch_core.extracted.spice
 
 test:

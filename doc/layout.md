@@ -49,6 +49,38 @@ length for all four.
 
 ## Extraction
 
+`make extracted` runs `signoff extract` on the core, which extracts the flattened GDS with Magic (capacitance
+only), matches it against the schematic and writes build/extracted/switch_core.spice. Magic writes every gate
+finger as its own device, 104 in all. layout/merge_fingers.py joins the parallel fingers of each transistor into
+one device (W summed, nf the finger count, junction areas and perimeters summed on their own terminals) and keeps
+every capacitor, which gives build/switch_core.extracted.spice. Both configurations simulate that netlist. It
+halves the whole-mixer transient time and reads the same figures (see the design notes, Extracted netlist).
+
+The extraction removes the schematic's wire estimates of the core (30 fF on each L input, 50 fF on RF). The
+estimates for the routes between the core and the blocks that are not drawn (30 fF from each driver, 20 fF to each
+buffer input) are in spice/mixer.spice. The extraction adds the following capacitance.
+
+| Node | Extracted wiring capacitance | Made up of |
+|---|---|---|
+| RF | 86.2 fF | 31.7 fF to VSS, 47.3 fF to the four B nodes, 6.8 fF to the gate lines |
+| B0 to B3 | 5.31 pF to 5.33 pF | 3.12 pF to 3.14 pF to VSS, 0.76 pF to 0.78 pF to each neighbouring path, 0.64 pF to the opposite path, 11 fF to 12 fF to RF |
+| G0 to G3 (gate lines) | 18.7 fF each | 9.4 fF to VSS, 5.2 fF to VDD, 1.7 fF to RF, 1.5 fF to B |
+| L0B to L3B, inside the core | 6.0 fF each | 3.1 fF to VSS, 2.0 fF to VDD, 0.9 fF to the gate line |
+
+Of the 3.12 pF from each B node to VSS, 2.84 pF (79 fF a unit) is the met4 of the top-plate contact over the met3
+bottom plate. Magic's extraction rules leave capm out of the layer stack between met3 and met4, so that area is
+counted at the met4-to-met3 value (84 aF/µm² over 854 µm² a unit) on top of the kit's MIM model, which already
+holds the plate capacitance. In silicon the top plate lies between the two metals and shields them. The figures on
+the extracted core therefore carry about 4.3% more baseband capacitance than the drawn units give, which costs
+bandwidth, and they are kept that way rather than corrected.
+
+The coupling between the B nodes is the met5 column lines crossing the top plates of the other paths. Its effect is
+a larger capacitance for the differential baseband modes. Because the line order turns from column to column, the
+coupling between every pair of neighbouring paths is the same within 2%, so it adds no I/Q gain or phase error of note.
+
+The switch core alone (core_response bench on the extracted core) reads a -3 dB bandwidth of 5.62 MHz at slow_hot,
+against 5.87 MHz on the schematic. The whole-mixer figures on the extracted core are in the README.
+
 ## Design history
 
 **Layout drawn over the last run.** The second build of the script shorted B0 to B3 to VSS. Magic's `load` read the

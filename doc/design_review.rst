@@ -91,7 +91,13 @@ mixer, which read its netlists, the raw files of every corner and of the mismatc
      - serious
      - Once the core is drawn, bench tone runs with the extracted core for the gain, spread and image rejection
        rows, mismatch samples included.
-     - Not built yet: the switch core has no layout (listed in ``signoff/pending``).
+     - The switch core is drawn (``layout/switch_core.tcl``). Benches tone, response, twotone and startup of
+       ``signoff/mixer.toml`` simulate its extraction through the configuration's ``[[cell]]`` entry, so rows
+       gain_tt to gain_fast_hot, the spread goal, image_rejection with its 20 samples, bandwidth, iip3 and the own
+       rows are judged with the extracted core. Bench core_response of ``signoff/switch_core.toml`` simulates
+       the extraction alone, and the same configuration's drc, lvs, pex and lef pass, with the fault
+       ``tests/faults/moved_cap_unit.patch`` (one capacitor unit on the wrong path) caught by lvs. CI run of
+       commit 7d2082b, recorded in the README.
    * - 12
      - A start-up path that fires once as VDD ramps leaves the bias cell dead after EN goes low and high, yet a
        settling time taken from VDD alone still passes.

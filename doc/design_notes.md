@@ -89,7 +89,29 @@ then changed by less than 0.001% between the two halves of the window, and ident
 image rejection. The running current rose 2% at tt and 10% at fast_hot, because the tails' 0.5 µm length lets the
 tail current follow its V_SD more than before.
 
+**A numerical floor on the extracted core.** The first whole-mixer run on the extracted core simulated Magic's
+netlist as written, with every gate finger a device of its own (104 for the four slices). In that run (signoff run
+of the working tree that became commit 1c8b142) every row was met, but the two-tone floor at slow_cold had risen
+from -105 dBc on the schematic to -65.5 dBc, and twotone_floor read 22.1 dB against its 20 dB limit. The floor bin
+holds the sum of the two tones, an even-order product, and the single-ended B0 and B2 carried it at -54.7 dB and
+-52.7 dB of their fundamentals, where the schematic core gave -54.0 dB and -54.1 dB on both. The same run at
+reltol = 1e-4 read 48.0 dB, so the error lay in the solver and not in the circuit, and each whole-mixer transient
+took 155 s to 197 s of analysis time, against 90 s to 117 s on the schematic. The benches now simulate the
+extraction with the fingers of each transistor joined (see Decisions, Extracted netlist), which read 69.8 dB at
+reltol = 1e-3 and runs a transient in 86 s to 94 s.
+
 ## Decisions
+
+**Extracted netlist.** Both configurations simulate build/switch_core.extracted.spice, which `make extracted`
+writes from Magic's flat extraction by joining the parallel fingers of each transistor (layout/merge_fingers.py).
+W is summed, nf is the finger count, and the drain and source areas and perimeters are summed on their own
+terminals. Every capacitor that Magic extracts is kept, and signoff checks that the netlist matches the schematic.
+A single device of nf fingers is also what the schematic simulates, so the mismatch draws are the same in both.
+Against the netlist with the fingers apart, the joined one read 15.693 dB of gain at tt (15.692 dB) and an IIP3 of
+-8.81 dBm at slow_cold (-8.84 dBm with the fingers apart at reltol = 1e-4), in scratch `signoff sim` runs of one
+bench at one corner on the working tree of commit 1c8b142. The extraction counts the met4 over each MIM unit's top
+plate as capacitance to the bottom plate, 2.84 pF a path that silicon does not have (layout notes, Extraction).
+That capacitance is kept, so the figures on the extracted core are pessimistic in bandwidth.
 
 **Drawn schematics.** The six leaf cells were first written by scripts as grids of devices tied by net labels. They
 are now drawn in xschem as circuits, with wires between the devices, and no script writes them. The redraw kept

@@ -97,7 +97,7 @@ mixer, which read its netlists, the raw files of every corner and of the mismatc
        rows are judged with the extracted core. Bench core_response of ``signoff/switch_core.toml`` simulates
        the extraction alone, and the same configuration's drc, lvs, pex and lef pass, with the fault
        ``tests/faults/moved_cap_unit.patch`` (one capacitor unit on the wrong path) caught by lvs. CI run of
-       commit 7d2082b, recorded in the README.
+       commit 8f72972, recorded in the README.
    * - 12
      - A start-up path that fires once as VDD ramps leaves the bias cell dead after EN goes low and high, yet a
        settling time taken from VDD alone still passes.

@@ -49,10 +49,14 @@ proc place {def name x y {orient 0}} {
 }
 
 # devices, w is one finger
+# switch 48/0.15: 19 ohm at tt, 29 ohm at slow_hot
 set swdef [device sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 16]
+# last driver stage 18/0.15 and 12/0.15: gate edges of about 50 ps into the switch
 set mndef [device sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 4]
 set mpdef [device sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 6]
+# 1.82 pF unit, 36 a path for 66 pF
 set capdef [device sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
+# RF bleed 19.5 kohm at one of the kit's drawn widths
 set rdef [device sky130_fd_pr__res_high_po_1p41 w 1.41 l 83.6]
 
 # capacitor array
@@ -136,8 +140,7 @@ foreach p {0 1 2 3} {
 }
 
 # four identical slices: last inverter, switch, gate line, B riser
-# MS 48/0.15 in 16 fingers: the eight inner strips carry RF, so RF sees the smaller junction
-# MP 18/0.15 and MN 12/0.15: last driver stage, rise and fall at the switch gate within 50 ps
+# the switch's eight inner strips carry RF, so RF sees the smaller junction
 set slice 18.0
 set yn 4.0
 set yp 10.5

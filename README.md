@@ -29,46 +29,83 @@ biased by a constant-g_m cell built on the same resistor, set the gain by a resi
 
 ## Results
 
-All figures are from the CI run of commit e569d2c (`.ci/run` on a clean clone, which runs `signoff run
-signoff/mixer.toml` and `signoff run signoff/switch_core.toml`) on the schematic netlists of the six cells. No layout
-is drawn yet. ngspice 45 ran every transient at reltol = 1e-3. The identical-path image rejection is read in the
-settled window, and the mismatch rows are judged on 20 fixed-seed samples at tt.
+All figures are from the CI run of commit 8f72972 (`.ci/run` on a clean clone, which runs `signoff run
+signoff/mixer.toml` and `signoff run signoff/switch_core.toml`). The switch core is drawn in Magic
+(layout/switch_core.tcl, see the layout notes) and every figure of the whole mixer is simulated with its
+extraction (capacitance only, each transistor's fingers joined) in place of its schematic. The other five cells
+are schematics. ngspice 45 ran every transient at reltol = 1e-3, and the two-tone bench at reltol = 1e-4. The
+mismatch rows are judged on 20 fixed-seed samples at tt.
 
-| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| IF of a 433.92 MHz tone on I + jQ (MHz) | 1.9 to 2.1 | 2.0 | 2.0 | 2.0 | 2.0 | 2.0 |
-| Conversion gain, source open-circuit voltage to differential I (dB) | ≥ 12 | 15.73 | 15.07 | 15.25 | 16.01 | 15.85 |
-| Image rejection, identical paths (dB) | | 105.0 | 111.6 | 110.9 | 99.0 | 100.8 |
-| Image rejection, worst of 20 mismatch samples (dB) | ≥ 30 (stretch 40) | 44.4 | | | | |
-| -3 dB IF bandwidth, whole mixer (MHz) | ≥ 5 | 7.61 | 5.71 | 5.43 | 9.77 | 8.84 |
-| -3 dB IF bandwidth, switch core alone (MHz) | ≥ 5 | 7.54 | 6.44 | 5.87 | 9.28 | 8.51 |
-| In-band IIP3, available power (dBm) | ≥ -12 | -5.83 | -8.84 | -3.93 | -7.58 | -3.42 |
-| Power with LO and RF applied (mW) | ≤ 8 at tt | 5.64 | 3.46 | 4.95 | 6.39 | 8.98 |
-| Start-up, VDD current within 5% of its final value after VDD at 90% and after EN (µs) | ≤ 10 | 0.30 | 0.52 | 0.15 | 0.43 | 0.15 |
-| Peak VDD current after EN over its settled value (own row) | ≤ 1.5 | 1.02 | 1.02 | 1.01 | 1.33 | 1.01 |
-| IF amplitude change between the window halves (%, own row) | < 0.1 | 0.0004 | 0.0002 | 0.0002 | 0.00003 | 0.0002 |
-| Smaller IM3 product over the two-tone floor (dB, own row) | ≥ 20 | 58.1 | 63.6 | 36.4 | 45.0 | 35.9 |
-| SSB noise figure (dB) | ≤ 14 (stretch 11) | not built | | | | |
-| Model conversion gain against transistors (dB) | ≤ 1 | not built | | | | |
+| Figure | Limit | Core | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| IF of a 433.92 MHz tone on I + jQ (MHz) | 1.9 to 2.1 | extracted | 2.0 | 2.0 | 2.0 | 2.0 | 2.0 |
+| Conversion gain, source open-circuit voltage to differential I (dB) | ≥ 12 | extracted | 15.69 | 15.04 | 15.20 | 16.02 | 15.82 |
+| Image rejection, worst of 20 mismatch samples (dB) | ≥ 30 (stretch 40) | extracted | 45.1 | | | | |
+| -3 dB IF bandwidth, whole mixer (MHz) | ≥ 5 | extracted | 7.23 | 5.45 | 5.18 | 9.26 | 8.33 |
+| -3 dB IF bandwidth, switch core alone (MHz) | ≥ 5 | extracted | 7.22 | 6.19 | 5.62 | 8.81 | 8.06 |
+| In-band IIP3, available power (dBm) | ≥ -12 | extracted | -5.88 | -8.80 | -3.93 | -7.60 | -3.31 |
+| Power with LO and RF applied (mW) | ≤ 8 at tt | extracted | 5.79 | 3.58 | 5.08 | 6.57 | 9.16 |
+| Start-up, VDD current within 5% of its final value after VDD at 90% and after EN (µs) | ≤ 10 | extracted | 0.27 | 0.53 | 0.16 | 0.42 | 0.15 |
+| Peak VDD current after EN over its settled value (own row) | ≤ 1.5 | extracted | 1.01 | 1.02 | 1.01 | 1.39 | 1.00 |
+| IF amplitude change between the window halves (%, own row) | < 0.1 | extracted | 0.0003 | 0.0002 | 0.0002 | 0.0001 | 0.0018 |
+| Smaller IM3 product over the two-tone floor (dB, own row) | ≥ 20 | extracted | 36.3 | 42.5 | 43.1 | 44.6 | 45.4 |
+| SSB noise figure (dB) | ≤ 14 (stretch 11) | | not built | | | | |
+| Model conversion gain against transistors (dB) | ≤ 1 | | not built | | | | |
 
-The gain spread over the corners is 0.94 dB (limit 3 dB). The 20 mismatch samples read 44.4 dB to 66.9 dB of image
-rejection, so the 40 dB stretch row is met. Figures printed with no row:
+The gain spread over the corners is 0.98 dB (limit 3 dB). The 20 mismatch samples read 45.1 dB to 63.5 dB of image
+rejection, so the 40 dB stretch row is met. The switch core passes DRC in KLayout's and Magic's rules, LVS (157
+devices and 11 ports), its extraction and its LEF abstract, and is 390.3 µm by 443.9 µm. The layout fault (one
+capacitor unit on the wrong path) fails LVS, and both faults of the whole mixer fail their rows.
+
+The extracted core against the schematic core, each from the CI run that judged it:
+
+| Figure | Schematic core (CI run of e569d2c) | Extracted core (CI run of 8f72972) |
+|---|---|---|
+| Conversion gain over the corners (dB) | 15.07 to 16.01 | 15.04 to 16.02 |
+| Image rejection, worst of 20 mismatch samples (dB) | 44.4 | 45.1 |
+| -3 dB bandwidth at slow_hot, whole mixer (MHz) | 5.43 | 5.18 |
+| -3 dB bandwidth at slow_hot, switch core alone (MHz) | 5.87 | 5.62 |
+| In-band IIP3, worst corner (dBm) | -8.84 | -8.80 |
+| Wiring capacitance on RF | 50 fF (estimate) | 86.2 fF |
+| Wiring capacitance on each B node | none | 5.31 pF to 5.33 pF |
+
+Of the 5.3 pF that the extraction puts on each B node, 2.84 pF is met4 over the MIM top plate counted as
+capacitance to the bottom plate, which the top plate shields in silicon (layout notes, Extraction). It is kept, so
+the bandwidth on the extracted core is pessimistic. Before the two-tone bench ran at reltol = 1e-4, the CI run of
+commit 7d2082b read a two-tone floor margin of 8.7 dB at fast_hot, the solver's error and not the circuit's (design
+notes, A numerical floor on the extracted core).
+
+Figures printed with no row:
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
+| Image rejection, identical paths (dB) | 93.9 | 91.6 | 91.2 | 44.7 | 68.8 |
 | Adjacent switch gates both above 0.3 V (ps a period) | 0 | 0 | 0 | 0 | 0 |
-| Switch gate pulse width at VDD/2 (ps) | 510 | 441 | 478 | 529 | 531 |
-| Saturation margin of the buffer input devices at rest, tone (mV) | 725 | 919 | 514 | 882 | 472 |
-| Saturation margin at the two-tone peaks (mV) | 601 | 806 | 397 | 754 | 344 |
+| Switch gate pulse width at VDD/2 (ps) | 507 | 437 | 475 | 528 | 527 |
+| Saturation margin of the buffer input devices at rest, tone (mV) | 726 | 919 | 514 | 882 | 472 |
+| Saturation margin at the two-tone peaks (mV) | 602 | 807 | 398 | 754 | 345 |
 | Settled VDD current, clock static (mA) | 2.20 | 1.36 | 2.21 | 2.19 | 3.38 |
-| VDD current with EN low, clock static (µA) | 0.07 | 0.02 | 0.33 | 0.09 | 17.3 |
+| VDD current with EN low, clock static (µA) | 0.09 | 0.01 | 0.33 | 0.08 | 17.3 |
 
+The identical-path image rejection at the fast corners is the solver's floor at reltol = 1e-3. At fast_cold the
+same bench read 74.4 dB at reltol = 1e-4 (design notes, Image rejection of identical paths at the fast corners).
 The saturation margin is V_G + |V_th| - V_D, the smallest of the four input devices over the measurement window.
-The power at fast_hot is above 8 mW, and the specification gives its power limit at tt only. Every whole-mixer
-transient took 90 s to 117 s of ngspice analysis time on one thread in that run. The CI run took 10 min 16 s on
-8 cores: 6 s of tests, 496 s for the rows and 94 s for the planted faults of signoff/mixer.toml, and 14 s for
-signoff/switch_core.toml. The crossings of the specification's ranges and a mismatch run at fast_hot are recorded in
-the crossing notes.
+The power at fast_hot is above 8 mW, and the specification gives its power limit at tt only. The crossings of the
+specification's ranges and a mismatch run at fast_hot are recorded in the crossing notes, on the schematic core.
+
+The CI run took 14 min 24 s on 8 cores. The two configurations run side by side:
+
+| Part | Wall time |
+|---|---|
+| netlists, layout and extraction (`make netlists layout extracted`) | 10 s |
+| tests (`make test`) | 8 s |
+| signoff/mixer.toml with 6 cores: rows | 738 s |
+| signoff/mixer.toml: planted faults | 104 s |
+| signoff/mixer.toml in all | 842 s |
+| signoff/switch_core.toml with 2 cores, alongside: DRC, LVS, extraction, LEF, bandwidth row, layout fault | 89 s |
+
+Each tone and response transient took 85 s to 108 s of ngspice analysis time on one thread, and each two-tone
+transient, at reltol = 1e-4, 150 s to 216 s.
 
 ## Ports
 
@@ -88,10 +125,12 @@ python3 -m pip install -r requirements.txt
 make && make test && make signoff
 ```
 
-`make` netlists the xschem leaf cells into build/, `make test` runs the measurement tests (the test command that CI
-runs), and `make signoff` runs `signoff run` on both configurations in signoff/. `make crossings` runs the crossings
-of the specification's ranges and the fast_hot mismatch run, outside CI, from benches/crossings.toml. One bench at
-one corner runs with
+`make` netlists the xschem leaf cells into build/, draws the switch core (`make layout`, build/switch_core.gds,
+.mag and .lef, with each path's centroid and edge count printed) and writes its extracted netlist (`make
+extracted`). `make test` runs the measurement tests (the test command that CI runs), and `make signoff` runs
+`signoff run` on both configurations in signoff/. `$PYTHON_EXE doc/plots/layout.py` draws the layout plot from the
+built GDS. `make crossings` runs the crossings of the specification's ranges and the fast_hot mismatch run on the
+schematic core, outside CI, from benches/crossings.toml. One bench at one corner runs with
 `signoff sim signoff/mixer.toml tone --corner tt --samples 0`. CI (.ci/run) installs what it needs, runs the same
 commands and prints signoff/pending.
 
@@ -104,6 +143,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | Folder | Content |
 |---|---|
 | cells/ | xschem schematics and symbols of the six leaf cells |
+| layout/ | the Magic script that draws the switch core, and the script that joins the fingers of its extraction |
 | spice/ | mixer.spice, the top level |
 | benches/ | ngspice testbenches, one a bench, and the stimulus files that they share |
 | quadmix/ | raw-file reader and the FFT, response, two-tone and start-up measurements |
@@ -117,7 +157,6 @@ signoff/pending holds every open item, and CI prints it. In short:
 
 - The model of errors and noise is not built, so the noise figure and the model's agreement with the transistors are
   not measured, and the switch-width fault that acts on the model does not exist yet.
-- The switch core is not drawn, so its DRC, LVS and extracted resimulation, the layout fault and the gain and image
-  rejection with the extracted core are open. Its bandwidth row is met on the schematic.
 - The datasheet and the multitone level comparison are not built or run yet.
 - The shared schematic-png tool can't render the wider sheets, which were read from xschem's SVG instead.
+- The eight-path harmonic-rejection version is later work.

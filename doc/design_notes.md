@@ -95,10 +95,25 @@ of the working tree that became commit 1c8b142) every row was met, but the two-t
 from -105 dBc on the schematic to -65.5 dBc, and twotone_floor read 22.1 dB against its 20 dB limit. The floor bin
 holds the sum of the two tones, an even-order product, and the single-ended B0 and B2 carried it at -54.7 dB and
 -52.7 dB of their fundamentals, where the schematic core gave -54.0 dB and -54.1 dB on both. The same run at
-reltol = 1e-4 read 48.0 dB, so the error lay in the solver and not in the circuit, and each whole-mixer transient
-took 155 s to 197 s of analysis time, against 90 s to 117 s on the schematic. The benches now simulate the
-extraction with the fingers of each transistor joined (see Decisions, Extracted netlist), which read 69.8 dB at
-reltol = 1e-3 and runs a transient in 86 s to 94 s.
+reltol = 1e-4 read 48.0 dB, so the error lay in the solver and not in the circuit. Each whole-mixer transient also
+took 155 s to 197 s of analysis time, against 90 s to 117 s on the schematic. Joining the fingers (see Decisions,
+Extracted netlist) brought the transients back to 88 s to 118 s, but the CI run of commit 7d2082b still read a
+floor margin of 16.2 dB at fast_cold and 8.7 dB at fast_hot. At reltol = 1e-3 the solver may leave an error of
+about reltol times the 18 mV on each capacitor node, some -60 dBc of the fundamental, and the floor must lie 20 dB
+under IM3 products 42 dB to 55 dB below the tones. The two-tone bench now sets reltol = 1e-4 in its own control
+block. In `signoff sim` runs of one bench at one corner on the tree of commit 8f72972 it read 45.4 dB at fast_hot
+and 44.6 dB at fast_cold, with 208 s and 226 s of analysis time. The IM3 products at fast_hot moved by up to
+1.1 dB with the tighter tolerance, so the IIP3 figures before this change carried the same error.
+
+**Image rejection of identical paths at the fast corners.** With the extracted core, the tone bench at fast_cold
+read only 44.7 dB of image rejection on identical paths in the CI run of commit 7d2082b, with the I gates 1.6 ps
+wider than the Q gates (528.3 ps and 528.4 ps against 526.7 ps and 526.9 ps). The same bench at reltol = 1e-4 read
+74.4 dB, with all four widths within 0.22 ps, and the gain moved by 0.004 dB (scratch `signoff sim` run of one
+bench at one corner on the tree of commit 8f72972). The split is the solver's timing of the edges that come from
+the two clock phases, and no circuit effect. The image rejection row is judged at tt, where identical paths read
+94 dB at reltol = 1e-3, far above the 45 dB to 64 dB of the mismatch samples, so the tone bench stays at
+reltol = 1e-3. The identical-path figures at the other corners are printed by the bench but are no rows, and they
+show the solver's floor.
 
 ## Decisions
 

@@ -21,7 +21,7 @@ the GDS by doc/plots/layout.py, which traces each capacitor unit's top plate to 
 ## Capacitor array
 
 Each 2 by 2 block of the array holds one unit of every path, with the I pair (B0, B2) and the Q pair (B1, B3) on its
-diagonals, so the two capacitors of a differential pair are never more than one block apart. The block comes in
+diagonals, so the two capacitors of a differential pair are diagonal neighbours in every block. The block comes in
 four rotations and each is used nine times, which puts the centroid of every path at the array's centre, exactly
 on the drawn grid. The rotations are arranged so that every path has 11 of the 44 units on the array's edge and
 second moments within 2% of each other, so no dummy ring is needed. `make layout` prints, for every path, 36 units,
@@ -37,8 +37,8 @@ Each slice is the last driver stage (MP 18/0.15 in 6 fingers, MN 12/0.15 in 4 fi
 48/0.15 in 16 fingers of 3 µm). Every gate finger is joined to the others by poly bars at both ends, and met1 bars
 join the gate contacts. The switch's eight inner strips carry RF and its nine outer and alternate strips carry B,
 so the RF node sees the smaller junction. Four met2 straps (two RF, two B) cross the switch, with B leaving on the
-left to the B riser and RF on the right to the RF tree. Every guard ring is tied to its own supply through the
-source strap that crosses it.
+left to the B riser and RF on the right to the RF tree. The inverters' guard rings are tied to their supplies
+where the source straps cross them, and the switch's ring to the VSS shield beside its B riser.
 
 The gate line runs on met2 up the right side of the slice, from the inverter's drain straps to the switch's gate
 bar, with a VSS shield beside it. Every gate line is the same shape and has its own inverter on one side and its
@@ -58,7 +58,8 @@ halves the whole-mixer transient time and reads the same figures (see the design
 
 The extraction removes the schematic's wire estimates of the core (30 fF on each L input, 50 fF on RF). The
 estimates for the routes between the core and the blocks that are not drawn (30 fF from each driver, 20 fF to each
-buffer input) are in spice/mixer.spice. The extraction adds the following capacitance.
+buffer input) are in spice/mixer.spice. The extraction in the CI run of commit 8f72972 adds the following
+capacitance.
 
 | Node | Extracted wiring capacitance | Made up of |
 |---|---|---|
@@ -78,8 +79,9 @@ The coupling between the B nodes is the met5 column lines crossing the top plate
 a larger capacitance for the differential baseband modes. Because the line order turns from column to column, the
 coupling between every pair of neighbouring paths is the same within 2%, so it adds no I/Q gain or phase error of note.
 
-The switch core alone (core_response bench on the extracted core) reads a -3 dB bandwidth of 5.62 MHz at slow_hot,
-against 5.87 MHz on the schematic. The whole-mixer figures on the extracted core are in the README.
+The switch core alone (core_response bench on the extracted core) reads a -3 dB bandwidth of 5.62 MHz at slow_hot
+in the CI run of commit 8f72972, against 5.87 MHz on the schematic in the CI run of commit e569d2c. The whole-mixer
+figures on the extracted core are in the README.
 
 ## Design history
 
@@ -88,6 +90,6 @@ build/switch_core.mag of the previous run and the script painted the new geometr
 the last run's cells before it loads the top cell.
 
 **Unequal coupling between the B nodes.** The first array ran 3 µm met5 lines in the same order (B0, B1, B2, B3) in
-every column. The extraction gave 0.98 pF between neighbouring lines' paths (B0-B1, B1-B2, B2-B3) but 0.81 pF
+every column. Its extraction (`signoff extract` of that first script) gave 0.98 pF between neighbouring lines' paths (B0-B1, B1-B2, B2-B3) but 0.81 pF
 between B3 and B0, so an I signal coupled 0.17 pF into one Q node. Lines of 2 µm whose order turns from column to
 column give equal coupling between all four neighbouring pairs.

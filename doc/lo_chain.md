@@ -44,7 +44,7 @@ A phase starts on the falling edge of its starting input. In every gate the PMOS
 
 ## LO driver and last inverter
 
-lo_driver is three inverters (MP1/MN1 1.5/2.5 µm, MP2/MN2 1.6/2 µm, MP3/MN3 10/4 µm), so Y is the inverted phase (LkB). Stage 3 drives the 30 fF wire estimate in the core and the last inverter. The last inverter in switch_core (MP0 to MP3 18 µm in 6 fingers, MN0 to MN3 12 µm in 4 fingers) drives the 48 µm switch gate, about 100 fF. The four copies of both are identical.
+lo_driver is three inverters (MP1/MN1 1.5/2.5 µm, MP2/MN2 1.6/2 µm, MP3/MN3 10/4 µm), so Y is the inverted phase (LkB). Stage 3 drives the 30 fF estimate of its route to the core (in spice/mixer.spice) and the last inverter, whose drawn input adds 6 fF. The last inverter in switch_core (MP0 to MP3 18 µm in 6 fingers, MN0 to MN3 12 µm in 4 fingers) drives the 48 µm switch gate, about 100 fF. The four copies of both are identical.
 
 ## Non-overlap
 

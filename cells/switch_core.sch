@@ -311,5 +311,5 @@ T {bleed 19.5k, drawn at the kit's 1.41u width} 2980 -140 0 0 0.2 0.2 {}
 T {last inverter 18u/12u: about 50 ps gate rise at tt,
 and a strong pull-down so the gate is off
 before the next phase turns on} 440 -460 0 0 0.2 0.2 {}
-T {switch 48u: 19 ohm at tt, 29 ohm at slow_hot with the RF node at 0 V} 840 -430 0 0 0.2 0.2 {}
+T {switch 48u: 16 ohm at tt, 26 ohm at slow_hot with the RF node at 0 V (model bench, extracted)} 840 -430 0 0 0.2 0.2 {}
 T {66 pF a path as 36 units of 30u x 30u, one instance each so that each unit draws its own mismatch} 780 30 0 0 0.2 0.2 {}

@@ -49,7 +49,7 @@ proc place {def name x y {orient 0}} {
 }
 
 # devices, w is one finger
-# switch 48/0.15: 19 ohm at tt, 29 ohm at slow_hot
+# switch 48/0.15: 16 ohm at tt, 26 ohm at slow_hot (model bench, extracted)
 set swdef [device sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 16]
 # last driver stage 18/0.15 and 12/0.15: gate edges of about 50 ps into the switch
 set mndef [device sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 4]

@@ -13,8 +13,18 @@ xdrv2 P2 L2B VDD VSS lo_driver
 xdrv3 P3 L3B VDD VSS lo_driver
 
 xcore RF L0B L1B L2B L3B B0 B1 B2 B3 VDD VSS switch_core
+xroutes L0B L1B L2B L3B B0 B1 B2 B3 VSS routes
+
+* baseband, Q = B3 - B1 so that the upper sideband reads as a positive IF
+xbias EN VBP VDD VSS bias
+xbufi B0 B2 IP IN VBP EN VDD VSS if_buffer
+xbufq B3 B1 QP QN VBP EN VDD VSS if_buffer
+
+.ends mixer
 
 * routes between blocks that are not drawn yet: driver to core, core to buffer
+* (a subcircuit of its own, so that the model bench loads the core and buffers alike)
+.subckt routes L0B L1B L2B L3B B0 B1 B2 B3 VSS
 cwire_l0b L0B VSS 30f
 cwire_l1b L1B VSS 30f
 cwire_l2b L2B VSS 30f
@@ -23,10 +33,4 @@ cwire_b0 B0 VSS 20f
 cwire_b1 B1 VSS 20f
 cwire_b2 B2 VSS 20f
 cwire_b3 B3 VSS 20f
-
-* baseband, Q = B3 - B1 so that the upper sideband reads as a positive IF
-xbias EN VBP VDD VSS bias
-xbufi B0 B2 IP IN VBP EN VDD VSS if_buffer
-xbufq B3 B1 QP QN VBP EN VDD VSS if_buffer
-
-.ends mixer
+.ends routes

@@ -61,12 +61,20 @@ mixer, which read its netlists, the raw files of every corner and of the mismatc
        understated the noise figure at slow_hot by about 1 dB.
      - minor
      - Each corner's core gain in the noise formula, buffer budget 3.3 nV/rtHz including flicker.
-     - Not built yet: the model bench (listed in ``signoff/pending``).
+     - Bench model of ``signoff/mixer.toml`` (``quadmix/modelbench.py``): at every corner it takes the switch's
+       on-resistance, each path's capacitance, the conduction windows and the buffers' gain and input noise with
+       flicker (.noise with the bias cell) from block simulations of the extracted core and the cells, and the
+       model (``quadmix/model.py``) folds the noise through every harmonic transfer function. Rows noise_figure
+       and noise_figure_stretch at every corner, row model_gain and the goal model_gain_error_db at tt.
+       ``tests/test_model.py``. CI run of commit 39108f0, recorded in the README and the model notes.
    * - 7
      - A tenfold switch-width fault crosses the 14 dB noise limit at one corner only, by 0.4 dB.
      - minor
-     - The planted fault shrinks the switch twentyfold.
-     - Not built yet: the switch-width fault comes with the model (listed in ``signoff/pending``).
+     - The planted fault shrinks the switch twentyfold, in the schematic and in the layout script, because the
+       whole-mixer benches simulate the extracted core and a schematic change alone would not reach them.
+     - The fault ``tests/faults/narrow_switch.patch`` (build ``make netlists layout extracted``) on row
+       noise_figure, caught at the model bench in the faults check of ``signoff/mixer.toml``. CI run of commit
+       39108f0, recorded in the README and the model notes.
    * - 8
      - Twelve tones in phase peak at twelve times one tone, close to the two-tone swing.
      - minor

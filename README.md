@@ -29,12 +29,15 @@ biased by a constant-g_m cell built on the same resistor, set the gain by a resi
 
 ## Results
 
-All figures are from the CI run of commit 8f72972 (`.ci/run` on a clean clone, which runs `signoff run
+All figures are from the CI run of commit 39108f0 (`.ci/run` on a clean clone, which runs `signoff run
 signoff/mixer.toml` and `signoff run signoff/switch_core.toml`). The switch core is drawn in Magic
 (layout/switch_core.tcl, see the layout notes) and every figure of the whole mixer is simulated with its
 extraction (capacitance only, each transistor's fingers joined) in place of its schematic. The other five cells
 are schematics. ngspice 45 ran every transient at reltol = 1e-3, and the two-tone bench at reltol = 1e-4. The
-mismatch rows are judged on 20 fixed-seed samples at tt.
+mismatch rows are judged on 20 fixed-seed samples at tt. The noise figure and the model's gain are model
+estimates: the model (quadmix/model.py, model notes) takes its parameters from block simulations at each corner
+(.dc, .ac and .noise of the extracted core, the buffers and the bias cell, and a short LO-chain transient), and
+the noise figure comes from .noise, because ngspice has no periodic noise analysis.
 
 | Figure | Limit | Core | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -49,13 +52,20 @@ mismatch rows are judged on 20 fixed-seed samples at tt.
 | Peak VDD current after EN over its settled value (own row) | ≤ 1.5 | extracted | 1.01 | 1.02 | 1.01 | 1.39 | 1.00 |
 | IF amplitude change between the window halves (%, own row) | < 0.1 | extracted | 0.0003 | 0.0002 | 0.0002 | 0.0001 | 0.0018 |
 | Smaller IM3 product over the two-tone floor (dB, own row) | ≥ 20 | extracted | 36.3 | 42.5 | 43.1 | 44.6 | 45.4 |
-| SSB noise figure (dB) | ≤ 14 (stretch 11) | | not built | | | | |
-| Model conversion gain against transistors (dB) | ≤ 1 | | not built | | | | |
+| SSB noise figure at 2 MHz, model estimate from .noise (dB) | ≤ 14 (stretch 11) | extracted | 8.31 | 8.32 | 10.17 | 7.03 | 8.85 |
+| Conversion gain from the model, model estimate (dB) | | extracted | 15.74 | 15.09 | 15.23 | 16.06 | 15.88 |
+| Model gain less transistor gain at tt (dB) | ≤ 1 | extracted | 0.05 | | | | |
+| Image rejection from the model, worst of the same 20 samples (dB, own stretch row) | ≥ 30 | extracted | 45.4 | | | | |
 
 The gain spread over the corners is 0.98 dB (limit 3 dB). The 20 mismatch samples read 45.1 dB to 63.5 dB of image
-rejection, so the 40 dB stretch row is met. The switch core passes DRC in KLayout's and Magic's rules, LVS (157
+rejection, so the 40 dB stretch row is met. The model reads 0.03 dB to 0.06 dB more gain than the transistors at
+every corner, and picks the same worst sample of image rejection (sample 8, 45.4 dB against 45.1 dB); the noise
+figure meets its 11 dB stretch row at every corner, worst at slow_hot, where the buffer makes half of the noise
+(model notes). The switch core passes DRC in KLayout's and Magic's rules, LVS (157
 devices and 11 ports), its extraction and its LEF abstract, and is 390.3 µm by 443.9 µm. The layout fault (one
-capacitor unit on the wrong path) fails LVS, and both faults of the whole mixer fail their rows.
+capacitor unit on the wrong path) fails LVS, and the three faults of the whole mixer fail their rows: the swapped
+quadrature nets fail function_typical, the missing start-up injector fails startup, and the twentyfold narrower
+switch (schematic and layout) fails noise_figure at four corners (19.9 dB at slow_hot).
 
 The extracted core against the schematic core, each from the CI run that judged it:
 
@@ -93,19 +103,19 @@ The saturation margin is V_G + |V_th| - V_D, the smallest of the four input devi
 The power at fast_hot is above 8 mW, and the specification gives its power limit at tt only. The crossings of the
 specification's ranges and a mismatch run at fast_hot are recorded in the crossing notes, on the schematic core.
 
-The CI run took 14 min 24 s on 8 cores. The two configurations run side by side:
+The CI run took 13 min 56 s on 8 cores. The two configurations run side by side:
 
 | Part | Wall time |
 |---|---|
-| netlists, layout and extraction (`make netlists layout extracted`) | 10 s |
-| tests (`make test`) | 8 s |
-| signoff/mixer.toml with 6 cores: rows | 738 s |
-| signoff/mixer.toml: planted faults | 104 s |
-| signoff/mixer.toml in all | 842 s |
-| signoff/switch_core.toml with 2 cores, alongside: DRC, LVS, extraction, LEF, bandwidth row, layout fault | 89 s |
+| netlists, layout and extraction (`make netlists layout extracted`) | 8 s |
+| tests (`make test`) | 7 s |
+| signoff/mixer.toml with 6 cores: rows, the model bench at 5 corners and 20 samples included | 711 s |
+| signoff/mixer.toml: planted faults | 105 s |
+| signoff/mixer.toml in all | 817 s |
+| signoff/switch_core.toml with 2 cores, alongside: DRC, LVS, extraction, LEF, bandwidth row, layout fault | 81 s |
 
-Each tone and response transient took 85 s to 108 s of ngspice analysis time on one thread, and each two-tone
-transient, at reltol = 1e-4, 150 s to 216 s.
+Each tone and response transient took 82 s to 100 s of ngspice analysis time on one thread, each two-tone
+transient, at reltol = 1e-4, 144 s to 211 s, and the model bench about 25 s a corner.
 
 ## Ports
 
@@ -131,7 +141,9 @@ extracted`). `make test` runs the measurement tests (the test command that CI ru
 `signoff run` on both configurations in signoff/. `$PYTHON_EXE doc/plots/layout.py` draws the layout plot from the
 built GDS. `make crossings` runs the crossings of the specification's ranges and the fast_hot mismatch run on the
 schematic core, outside CI, from benches/crossings.toml. One bench at one corner runs with
-`signoff sim signoff/mixer.toml tone --corner tt --samples 0`. CI (.ci/run) installs what it needs, runs the same
+`signoff sim signoff/mixer.toml tone --corner tt --samples 0`, and the model with `signoff sim
+signoff/mixer.toml model --corner tt --samples 0`. `python3 doc/plots/model.py --run NAME` draws the model plot from
+a signoff run's spec folder. CI (.ci/run) installs what it needs, runs the same
 commands and prints signoff/pending.
 
 The tools are ngspice, xschem, Magic, netgen and KLayout with the sky130A PDK under $PDK_ROOT, Python 3 with
@@ -146,17 +158,15 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | layout/ | the Magic script that draws the switch core, and the script that joins the fingers of its extraction |
 | spice/ | mixer.spice, the top level |
 | benches/ | ngspice testbenches, one a bench, and the stimulus files that they share |
-| quadmix/ | raw-file reader and the FFT, response, two-tone and start-up measurements |
+| quadmix/ | raw-file reader, the FFT, response, two-tone and start-up measurements, the model and its bench |
 | signoff/ | configurations, the copies of the locked limits, and the pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
-| doc/ | design review table, cell notes, design notes, waveform notes, plots and the script that draws them (doc/plots) |
+| doc/ | design review table, cell notes, design notes, model notes, waveform notes, plots and the scripts that draw them (doc/plots) |
 
 ## Pending
 
 signoff/pending holds every open item, and CI prints it. In short:
 
-- The model of errors and noise is not built, so the noise figure and the model's agreement with the transistors are
-  not measured, and the switch-width fault that acts on the model does not exist yet.
 - The datasheet and the multitone level comparison are not built or run yet.
 - The shared schematic-png tool can't render the wider sheets, which were read from xschem's SVG instead.
 - The eight-path harmonic-rejection version is later work.

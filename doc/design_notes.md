@@ -115,7 +115,32 @@ the two clock phases, and no circuit effect. The image rejection row is judged a
 reltol = 1e-3. The identical-path figures at the other corners are printed by the bench but are no rows, and they
 show the solver's floor.
 
+**The switch's noise read at the IF.** The model bench first took each switch's noise from .noise at 2 MHz and
+checked that the switch was on by the gain from RF to its capacitor, which had to lie above 0.9. With the
+twentyfold narrower switch of the planted fault, the on-resistance at slow_hot reached about 500 ohm, the path's
+capacitor was only about 1 kohm at 2 MHz, the gain read 0.877 and the bench stopped instead of giving a noise
+figure (scratch `signoff sim` run of the model bench on the fault's tree). The switch carries no current, so its
+noise is white, and the bench now reads it at 10 kHz, where the capacitor is far above any switch that conducts,
+with the gain between 0.99 and 1.001. The input-referred noise was never the problem: the switch's noise and the
+input see the same divider, so their ratio is the switch's series noise at any frequency.
+
 ## Decisions
+
+**Model parameters from the corner's own blocks.** The model bench simulates its blocks with the same header,
+mismatch seed and extracted core as the other benches, and every deck instantiates all the cells in the top level's
+order, so that a sample draws the same device values in the model's decks as in the tone bench (model notes,
+Parameters). The conduction duty is the conductance-weighted one, with the source resistance in the loop, and the
+window's position is the phase of the loop conductance's fundamental, because these two set the wanted harmonic's
+magnitude and phase. The noise figure is taken on the noisier of I and Q.
+
+**Switch noise.** The kit's .noise gives each switch, at V_DS = 0, a series noise of 4kT times about 0.8 of its
+on-resistance. A channel at V_DS = 0 is in equilibrium, so its noise is 4kT·R_sw; the model takes the larger of the
+two, and prints both.
+
+**Model image rejection over the samples.** An own stretch row, model_image_rejection, runs the model bench on the
+same 20 samples as image_rejection, so that every CI run records the model's image rejection of each sample next
+to the tone bench's. It is printed and gates nothing.
+
 
 **Extracted netlist.** Both configurations simulate build/switch_core.extracted.spice, which `make extracted`
 writes from Magic's flat extraction by joining the parallel fingers of each transistor (layout/merge_fingers.py).

@@ -137,6 +137,14 @@ magnitude and phase. The noise figure is taken on the noisier of I and Q.
 on-resistance. A channel at V_DS = 0 is in equilibrium, so its noise is 4kT·R_sw; the model takes the larger of the
 two, and prints both.
 
+**Model against transistors.** In the CI run of commit 39108f0 the model's gain lies 0.03 dB to 0.06 dB above the
+tone bench's at every corner (15.74, 15.09, 15.23, 16.06 and 15.88 dB against 15.69, 15.04, 15.20, 16.02 and
+15.82 dB, tt, slow_cold, slow_hot, fast_cold, fast_hot), so model_gain_error_db reads 0.05 dB against its 1 dB
+limit. Over the 20 mismatch samples the model's image rejection, from each sample's own path and buffer
+parameters, lies within 1.5 dB of the tone bench's for every sample under 48 dB, and both take sample 8 as the
+worst (45.4 dB and 45.1 dB); above 55 dB they spread by up to 4.9 dB. The tables and the plot are in the model
+notes (Results).
+
 **Model image rejection over the samples.** An own stretch row, model_image_rejection, runs the model bench on the
 same 20 samples as image_rejection, so that every CI run records the model's image rejection of each sample next
 to the tone bench's. It is printed and gates nothing.

@@ -7,7 +7,7 @@ CELLS := divider phase_gen lo_driver switch_core if_buffer bias
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlists layout extracted test signoff crossings clean
+.PHONY: all netlists layout extracted test signoff crossings characterise datasheet clean
 
 all: netlists layout extracted
 
@@ -47,6 +47,10 @@ crossings: netlists
 	signoff sim benches/crossings.toml core_response --samples 0 | tee build/crossings/core_response.log
 	signoff sim benches/crossings.toml tone --samples 0 | tee build/crossings/tone.log
 	signoff sim benches/crossings.toml tone --corner fast_hot --samples 20 | tee build/crossings/tone_fast_hot_mismatch.log
+
+# sweeps too long for CI, recorded in doc/records with their commands and commit
+characterise: netlists layout extracted
+	$(PYTHON) -m quadmix.characterise
 
 clean:
 	rm -rf build

@@ -16,6 +16,8 @@ rl1 l1_open l1b 200
 rl2 l2_open l2b 200
 rl3 l3_open l3b 200
 
+* -40 dBm available a tone
+.param vtone=6.3246m
 .include multitone.spice
 rsrc src rf 50
 

@@ -1,14 +1,19 @@
-* running mixer: supply, 2xLO clock, enable and output loads
+* running mixer: 2xLO clock, enable, source resistance and output loads
 
 .param flo=431.92meg
 .param tck={0.5/flo}
 .param tedge=50p
 
-vsup vdd 0 {vdd}
+* share of the clock period with CK_P high
+.param duty=0.5
 
-* complementary clock from 50 ohm with real edges, exactly 50% duty
-vckp ckp_open 0 pulse(0 {vdd} 0 {tedge} {tedge} {tck/2-tedge} {tck})
-vckn ckn_open 0 pulse({vdd} 0 0 {tedge} {tedge} {tck/2-tedge} {tck})
+* available power of each RF tone from 50 ohm, and its open-circuit peak
+.param pin_dbm=-40
+.param vtone={sqrt(0.4*pow(10, pin_dbm/10))}
+
+* complementary clock from 50 ohm with real edges
+vckp ckp_open 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty*tck-tedge} {tck})
+vckn ckn_open 0 pulse({vdd} 0 0 {tedge} {tedge} {duty*tck-tedge} {tck})
 rckp ckp_open ck_p 50
 rckn ckn_open ck_n 50
 

@@ -2,10 +2,12 @@
 .include ../spice/mixer.spice
 .include harness.spice
 
-* -40 dBm available from 50 ohm is 6.3246 mV peak open-circuit
-vrf src 0 sin(0 6.3246m 433.92meg)
+vsup vdd 0 {vdd}
 
-.save v(src) v(ip) v(in) v(qp) v(qn) v(vdd) i(vsup)
+.param frf=433.92meg
+vrf src 0 sin(0 {vtone} {frf})
+
+.save v(src) v(rf) v(ip) v(in) v(qp) v(qn) v(vdd) i(vsup)
 .save v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3)
 
 * buffer input devices: gates, and thresholds for the saturation margin (drains are the outputs)
@@ -19,7 +21,7 @@ vrf src 0 sin(0 6.3246m 433.92meg)
 
 .control
 tran 5p 1.5u 0 20p
-write tone.raw v(src) v(ip) v(in) v(qp) v(qn) v(vdd) i(vsup) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) @m.xdut.xbufi.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufi.xm2.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm2.msky130_fd_pr__pfet_01v8[vth] v(xdut.vbp) @m.xdut.xbias.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufi.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufq.xm3.msky130_fd_pr__pfet_01v8[id]
+write tone.raw v(src) v(rf) v(ip) v(in) v(qp) v(qn) v(vdd) i(vsup) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) @m.xdut.xbufi.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufi.xm2.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm2.msky130_fd_pr__pfet_01v8[vth] v(xdut.vbp) @m.xdut.xbias.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufi.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufq.xm3.msky130_fd_pr__pfet_01v8[id]
 rusage time
 .endc
 .end

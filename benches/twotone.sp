@@ -2,6 +2,8 @@
 .include ../spice/mixer.spice
 .include harness.spice
 
+vsup vdd 0 {vdd}
+
 * -30 dBm available from 50 ohm is 20 mV peak open-circuit a tone
 vrf1 src s1 sin(0 20m {flo+2meg})
 vrf2 s1 0 sin(0 20m {flo+3meg})

@@ -26,11 +26,11 @@ def _numbers(text):
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m quadmix", description="Figures of a mixer bench's raw file.")
-    parser.add_argument("bench", choices=["tone", "response", "twotone", "startup"])
+    parser.add_argument("bench", choices=["tone", "response", "twotone", "startup", "lo_leakage", "blocker", "iip2", "psrr"])
     parser.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/BENCH.raw)")
     parser.add_argument("--lo", type=float, default=431.92e6, help="LO frequency in Hz")
     parser.add_argument("--window", type=float, nargs=2, default=[0.5e-6, 1.5e-6], metavar=("T0", "T1"))
-    parser.add_argument("--rf", type=float, default=433.92e6, help="tone: RF frequency in Hz")
+    parser.add_argument("--rf", type=float, default=433.92e6, help="tone, blocker: frequency of the wanted RF tone in Hz")
     parser.add_argument("--tones", type=_numbers, help="IF offsets of the RF tones above the LO in Hz, comma separated")
     parser.add_argument("--gates", help="tone: the four switch gate vectors, phases 0 to 3, comma separated")
     parser.add_argument("--vtn", type=float, default=0.3, help="tone: switch threshold in V")
@@ -38,12 +38,21 @@ def _parser():
     parser.add_argument("--floor-ma", type=float, help="startup: least settled supply current of a running bias, in mA")
     parser.add_argument("--margins", action="store_true",
                         help="tone, twotone: saturation margin of each buffer input device (needs its vectors)")
+    parser.add_argument("--zin", action="store_true",
+                        help="tone, response: input impedance and return loss at each tone (needs v(rf))")
+    parser.add_argument("--start", type=float, help="lo_leakage: start of the window in s")
+    parser.add_argument("--periods", type=int, help="lo_leakage: length of the window in LO periods, an even count")
+    parser.add_argument("--harmonics", type=int, default=4, help="lo_leakage: LO harmonics read")
+    parser.add_argument("--blocker", type=float, help="blocker: offset of the blocker above the LO in Hz")
+    parser.add_argument("--ripple", type=_numbers, help="psrr: frequencies of the supply ripple in Hz, comma separated")
     return parser
 
 
 def figures(args):
     if args.margins and args.bench not in ("tone", "twotone"):
         raise ValueError("--margins is for tone and twotone")
+    if args.zin and args.bench not in ("tone", "response"):
+        raise ValueError("--zin is for tone and response")
     if args.raw:
         path = args.raw
     elif os.environ.get("SIGNOFF_DIR"):
@@ -56,9 +65,32 @@ def figures(args):
         if args.floor_ma is None or not args.floor_ma > 0:
             raise ValueError("startup needs a positive --floor-ma")
         return startup.startup(raw, args.floor_ma * 1e-3)
+    if args.bench == "lo_leakage":
+        if args.start is None or args.periods is None or args.periods < 2 or args.periods % 2:
+            raise ValueError("lo_leakage needs --start and an even --periods of at least 2")
+        return measure.lo_leakage(raw, args.lo, (args.start, args.start + args.periods / args.lo), args.harmonics)
+    if args.bench == "blocker":
+        if args.blocker is None:
+            raise ValueError("blocker needs --blocker")
+        return measure.blocker(raw, args.lo, args.rf - args.lo, args.blocker, args.window)
+    if args.bench == "iip2":
+        tones = args.tones or [2e6, 2.5e6]
+        if len(tones) != 2:
+            raise ValueError(f"iip2 needs two tones, got {len(tones)}")
+        return measure.iip2(raw, args.lo, tones, args.window)
+    if args.bench == "psrr":
+        return measure.supply_rejection(raw, args.lo, args.ripple or [k * 1e6 for k in range(1, 6)], args.window)
     if args.bench == "response":
         tones = args.tones or [k * 1e6 for k in range(1, 13)]
-        return measure.response(raw, args.lo, tones, args.window)
+        results = measure.response(raw, args.lo, tones, args.window)
+        if args.zin:
+            impedances = measure.input_impedance(raw, args.lo, args.lo + np.asarray(tones), args.window)
+            for offset, impedance in zip(tones, impedances):
+                label = f"{offset / 1e6:g}".replace(".", "p")
+                results[f"zin{label}_re_ohm"] = float(impedance.real)
+                results[f"zin{label}_im_ohm"] = float(impedance.imag)
+                results[f"return_loss{label}_db"] = float(measure.return_loss_db(impedance))
+        return results
     if args.bench == "tone":
         gates = None
         if args.gates:
@@ -66,6 +98,8 @@ def figures(args):
             if len(gates) != 4:
                 raise ValueError(f"--gates needs four vectors, got {len(gates)}")
         results = measure.tone(raw, args.lo, args.rf, args.window, gates, args.vtn, args.vdd)
+        if args.zin:
+            results.update(measure.impedance_figures(raw, args.lo, args.rf, args.window))
     else:
         tones = args.tones or [2e6, 3e6]
         if len(tones) != 2:

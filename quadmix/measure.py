@@ -1,9 +1,11 @@
 import numpy as np
 
-from .spectrum import MeasureError, amplitude, clip, coefficient, fit_tones, mean, on_bin, time_above, time_both_above
+from .spectrum import (MeasureError, amplitude, clip, coefficient, fit_phasors, fit_tones, mean, on_bin, time_above,
+                       time_both_above)
 
 SOURCE_OHMS = 50.0
 IF_SEARCH_HZ = 50e6
+LO_HARMONICS_FITTED = 8
 
 
 def _baseband(raw, window, quadrature=True):
@@ -121,7 +123,7 @@ def twotone(raw, lo, offsets, window):
         raise MeasureError(f"IM3 products at {low:g} Hz and {high:g} Hz must both be above DC")
 
     level = np.mean(fit_tones(time, source, [lo + first, lo + second]))
-    pin = 10 * np.log10(level**2 / (8 * SOURCE_OHMS) / 1e-3)
+    pin = available_dbm(level)
     fundamental = np.mean([_db(amplitude(time, in_phase, f)) for f in (first, second)])
     im3_low = _db(amplitude(time, in_phase, low)) - fundamental
     im3_high = _db(amplitude(time, in_phase, high)) - fundamental
@@ -165,4 +167,142 @@ def saturation_margins(raw, devices, window):
         _, (vg, vd, vth) = clip(raw.time, [raw[gate], raw[drain], raw[threshold]], *window)
         figures[f"sat_margin_{label}_mv"] = float(np.min(vg + np.abs(vth) - vd)) * 1e3
     figures["sat_margin_min_mv"] = min(figures.values())
+    return figures
+
+
+def input_impedance(raw, lo, frequencies, window):
+    """Impedance into the RF pin at each frequency, from the source's open-circuit voltage and the pin's voltage.
+
+    The pin also carries the LO's harmonics (the switches' charge at every edge) and each tone's mirror about the LO,
+    so the fit holds them too. Returns complex impedances in ohm.
+    """
+    time, (source, pin) = clip(raw.time, [raw["v(src)"], raw["v(rf)"]], *window)
+    frequencies = np.asarray(frequencies, dtype=float)
+    offsets = np.abs(frequencies - lo)
+    mirrors = 2 * lo - frequencies
+    harmonics = lo * np.arange(1, LO_HARMONICS_FITTED + 1)
+    basis = np.unique(np.concatenate((frequencies, mirrors, offsets, harmonics)))
+    basis = basis[basis > 0]
+    at = np.searchsorted(basis, frequencies)
+    sources = fit_phasors(time, source, frequencies)
+    pins = fit_phasors(time, pin, basis)[at]
+    if np.any(np.abs(sources - pins) == 0):
+        raise MeasureError("the RF pin equals the source: no current flows into the mixer")
+    return SOURCE_OHMS * pins / (sources - pins)
+
+
+def return_loss_db(impedance, reference=SOURCE_OHMS):
+    reflection = (impedance - reference) / (impedance + reference)
+    return -_db(np.abs(reflection))
+
+
+def impedance_figures(raw, lo, rf, window):
+    impedance = input_impedance(raw, lo, [rf], window)[0]
+    return {
+        "zin_re_ohm": float(impedance.real),
+        "zin_im_ohm": float(impedance.imag),
+        "return_loss_db": float(return_loss_db(impedance)),
+    }
+
+
+def dbm(amplitude_v, ohms=SOURCE_OHMS):
+    """Power of a sine of this peak amplitude into a resistor, in dBm."""
+    return 10 * np.log10(amplitude_v**2 / (2 * ohms) / 1e-3)
+
+
+def lo_leakage(raw, lo, window, harmonics=4):
+    """LO harmonics at the RF pin, in dBm into the source resistance, over a window of whole LO periods.
+
+    Each harmonic is also read in both halves of the window, and its largest change between them, in dB, is
+    returned as settle_db (harmonics more than 60 dB under the strongest are left out of that figure).
+    """
+    time, (pin,) = clip(raw.time, [raw["v(rf)"]], *window)
+    span = time[-1] - time[0]
+    on_bin(2 * lo, span)
+    middle = (time[0] + time[-1]) / 2
+    halves = [clip(time, [pin], *ends) for ends in ((time[0], middle), (middle, time[-1]))]
+    orders = range(1, harmonics + 1)
+    whole = np.array([amplitude(time, pin, n * lo) for n in orders])
+    parts = np.array([[amplitude(half_time, half_pin, n * lo) for n in orders] for half_time, (half_pin,) in halves])
+    if not np.all(whole > 0):
+        raise MeasureError("an LO harmonic at the RF pin is exactly zero")
+    figures = {f"leak{n}x_dbm": float(dbm(level)) for n, level in zip(orders, whole)}
+    strong = whole >= whole.max() * 1e-3
+    changes = np.abs(_db(parts[1][strong] / parts[0][strong]))
+    figures["settle_db"] = float(changes.max())
+    figures["rf_dc_mv"] = mean(time, pin) * 1e3
+    return figures
+
+
+def available_dbm(open_circuit, ohms=SOURCE_OHMS):
+    """Available power of a source of this open-circuit peak amplitude, in dBm."""
+    return 10 * np.log10(open_circuit**2 / (8 * ohms) / 1e-3)
+
+
+def blocker(raw, lo, wanted, offset, window):
+    """Gain of the wanted tone at LO + wanted, on differential I, beside a blocker at LO + offset."""
+    time, source, in_phase = _baseband(raw, window, quadrature=False)
+    wanted_level, blocker_level = fit_tones(time, source, [lo + wanted, lo + offset])
+    return {
+        "gain_db": _db(amplitude(time, in_phase, wanted) / wanted_level),
+        "blocker_dbm": available_dbm(blocker_level),
+        "blocker_gain_db": _db(amplitude(time, in_phase, offset) / blocker_level),
+    }
+
+
+def baseband_amplitudes(time, x, frequencies, lo, harmonics=4):
+    """Amplitudes at baseband frequencies, fitted together with the LO's first harmonics.
+
+    The outputs carry LO ripple, and a window that holds no whole number of LO periods would let it leak into
+    bins that are read 70 dB to 90 dB under the tones.
+    """
+    basis = list(frequencies) + [n * lo for n in range(1, harmonics + 1)]
+    return np.abs(fit_phasors(time, x, basis)[:len(frequencies)])
+
+
+def iip2(raw, lo, offsets, window):
+    """Second-order intercept from the difference product of two tones, on differential I and on Q, and the
+    output DC offsets. The input power is the available power of one tone.
+    """
+    time, source, in_phase, quadrature = _baseband(raw, window)
+    first, second = offsets
+    for frequency in offsets:
+        on_bin(frequency, time[-1] - time[0])
+    products = [first, second, abs(second - first), 2 * first, 2 * second, first + second,
+                abs(2 * first - second), abs(2 * second - first)]
+    if len(set(products)) != len(products) or 0 in products:
+        raise MeasureError(f"tones at {first:g} Hz and {second:g} Hz give products that share a bin")
+    level = np.mean(fit_tones(time, source, [lo + first, lo + second]))
+    pin = available_dbm(level)
+    figures = {"pin_dbm": pin}
+    for name, output in (("i", in_phase), ("q", quadrature)):
+        levels = _db(baseband_amplitudes(time, output, products, lo))
+        fundamental = np.mean(levels[:2])
+        figures[f"im2_{name}_dbc"] = levels[2] - fundamental
+        figures[f"iip2_{name}_dbm"] = pin - figures[f"im2_{name}_dbc"]
+        figures[f"offset_{name}_mv"] = mean(time, output) * 1e3
+    figures["iip2_dbm"] = min(figures["iip2_i_dbm"], figures["iip2_q_dbm"])
+    return figures
+
+
+def supply_rejection(raw, lo, frequencies, window):
+    """Ripple on v(vdd) at each frequency over the spur that it makes on differential I and on Q, in dB.
+
+    The figure of each frequency is the worse of I and Q.
+    """
+    time, vectors = clip(raw.time, [raw[name] for name in ("v(vdd)", "v(ip)", "v(in)", "v(qp)", "v(qn)")], *window)
+    supply, in_phase, quadrature = vectors[0], vectors[1] - vectors[2], vectors[3] - vectors[4]
+    for frequency in frequencies:
+        on_bin(frequency, time[-1] - time[0])
+    ripples = fit_tones(time, supply, frequencies)
+    if np.any(ripples < 1e-6):
+        raise MeasureError(f"no ripple on v(vdd) at {frequencies[int(np.argmin(ripples))]:g} Hz")
+    spurs = np.maximum(baseband_amplitudes(time, in_phase, frequencies, lo),
+                       baseband_amplitudes(time, quadrature, frequencies, lo))
+    figures = {}
+    for frequency, ripple, spur in zip(frequencies, ripples, spurs):
+        label = f"{frequency / 1e6:g}".replace(".", "p")
+        figures[f"ripple{label}_mv"] = ripple * 1e3
+        figures[f"psrr{label}_db"] = _db(ripple / spur)
+    figures["psrr_min_db"] = min(value for name, value in figures.items() if name.startswith("psrr"))
     return figures

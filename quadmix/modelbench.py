@@ -14,6 +14,8 @@ The block simulations:
     buffer_i  .ac and .noise of the I buffer with the bias cell: gain and input noise at the IF
     buffer_q  the same for the Q buffer
     lo        a short transient of the whole mixer, RF at rest: the four switch gate waveforms
+    buffer_i_sweep, buffer_q_sweep
+              with --sweep, .noise of each buffer from 0.1 MHz to 10 MHz: the noise figure against IF
 
 Every deck instantiates all cells in the order of the top level, rewired for its measurement, so
 that a mismatch sample draws the same values for the same devices in every deck and in the tone
@@ -24,6 +26,7 @@ devices make no noise in a transient.
 """
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -44,6 +47,9 @@ LO_STOP = 30e-9            # end of the LO transient; EN rises at 5 ns
 LO_PERIODS = 3             # periods read at the end of it
 SETTLED_DUTY = 2e-3        # largest change of a path's duty between the last two periods
 SETTLED_PS = 0.5           # largest change of a path's window centre between them, ps
+SWEEP_START = 1e5          # IF range of the noise sweep, Hz
+SWEEP_STOP = 1e7
+SWEEP_POINTS = 10          # a decade
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -183,6 +189,17 @@ print all"""
     return _deck(f"{which.upper()} buffer gain and input noise", ctx, body, control)
 
 
+def buffer_sweep_deck(ctx, which):
+    """The buffer deck's circuit, its input noise written over the IF range of the noise sweep."""
+    deck = buffer_deck(ctx, which)
+    head, _, _ = deck.partition(".control")
+    control = f"""op
+noise {'v(ip,in)' if which == 'i' else 'v(qp,qn)'} vd dec {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}
+setplot noise1
+write buffer_{which}_sweep.raw inoise_spectrum"""
+    return f"{head}.control\n{control}\n.endc\n.end\n"
+
+
 def lo_deck(ctx):
     """The whole mixer in the benches' harness, RF at rest, until the LO chain has run for several periods."""
     return f"""* murquadmix model bench: the LO chain's switch gate waveforms
@@ -191,6 +208,7 @@ def lo_deck(ctx):
 .include {ctx['root']}/spice/mixer.spice
 .include {ctx['root']}/benches/harness.spice
 
+vsup vdd 0 {{vdd}}
 vrf src 0 0
 
 .control
@@ -428,6 +446,40 @@ def figures(ctx, curves, noise, caps, buffers, lo):
     return out
 
 
+def flicker_corner(frequency, density, deck):
+    """The frequency at which the 1/f part of a noise density equals its white part, from a least-squares fit."""
+    (white, flicker), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(frequency), 1 / frequency]), density, rcond=None)
+    # a corner under 1 Hz is a fit of white noise alone
+    if not (white > 0 and flicker > white * 1.0):
+        raise BenchError(f"{deck}: no white and flicker parts in its input noise")
+    return flicker / white
+
+
+def noise_sweep(ctx, mixer):
+    """Noise figure against IF, each output with its buffer's input noise at that IF, and each buffer's flicker
+    corner.
+
+    The buffers' gain is taken at 2 MHz for every IF: their output pole lies above 200 MHz.
+    """
+    spectra = {}
+    for which in ("i", "q"):
+        run(ctx, f"buffer_{which}_sweep", buffer_sweep_deck(ctx, which))
+        raw = read(os.path.join(ctx["dir"], f"buffer_{which}_sweep.raw"))
+        frequency, density = raw.data[:, 0], raw["inoise_spectrum"] ** 2
+        if frequency[0] > SWEEP_START * 1.001 or frequency[-1] < SWEEP_STOP * 0.999:
+            raise BenchError(f"buffer_{which}_sweep: the sweep runs {frequency[0]:g} Hz to {frequency[-1]:g} Hz only")
+        spectra[which] = density
+    out = {f"buf_{which}_flicker_corner_khz": flicker_corner(frequency, density, f"buffer_{which}_sweep") / 1e3
+           for which, density in spectra.items()}
+    for k, f_if in enumerate(frequency, start=1):
+        point = dataclasses.replace(mixer, buf_i=Buffer(mixer.buf_i.gain, float(spectra["i"][k - 1])),
+                                    buf_q=Buffer(mixer.buf_q.gain, float(spectra["q"][k - 1])))
+        worst, nf = worst_noise_figure(point, f_if)
+        out[f"sweep{k}_mhz"] = f_if / 1e6
+        out[f"sweep{k}_nf_db"] = nf[worst]
+    return out
+
+
 def worst_noise_figure(mixer, f_if):
     """The output (I or Q) with the higher noise figure, and both figures."""
     nf = {output: mixer.nf_db(f_if, output) for output in ("I", "Q")}
@@ -436,10 +488,15 @@ def worst_noise_figure(mixer, f_if):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quadmix.modelbench", description=__doc__.splitlines()[0])
-    parser.parse_args(argv)
+    parser.add_argument("--sweep", action="store_true",
+                        help=f"also the noise figure at IFs from {SWEEP_START:g} Hz to {SWEEP_STOP:g} Hz")
+    args = parser.parse_args(argv)
     try:
         ctx = context()
-        results = figures(ctx, *parameters(ctx))
+        blocks = parameters(ctx)
+        results = figures(ctx, *blocks)
+        if args.sweep:
+            results.update(noise_sweep(ctx, build(ctx, *blocks)))
         bad = [name for name, value in results.items() if not math.isfinite(value)]
         if bad:
             raise BenchError(f"non-finite figure: {', '.join(bad)}")

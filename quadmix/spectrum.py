@@ -51,8 +51,8 @@ def amplitude(time, x, frequency):
     return 2 * abs(coefficient(time, x, abs(frequency)))
 
 
-def fit_tones(time, x, frequencies):
-    """Amplitudes of known tones in x by a joint least-squares fit with a DC term."""
+def fit_phasors(time, x, frequencies):
+    """Complex amplitudes A_k of known tones, x = DC + sum Re(A_k exp(j 2 pi f_k t)), by a joint least-squares fit."""
     weight = np.sqrt(np.gradient(time))
     columns = [np.ones_like(time)]
     for frequency in frequencies:
@@ -60,7 +60,12 @@ def fit_tones(time, x, frequencies):
         columns += [np.cos(angle), np.sin(angle)]
     basis = np.column_stack(columns) * weight[:, None]
     solution, *_ = np.linalg.lstsq(basis, x * weight, rcond=None)
-    return np.hypot(solution[1::2], solution[2::2])
+    return solution[1::2] - 1j * solution[2::2]
+
+
+def fit_tones(time, x, frequencies):
+    """Amplitudes of known tones in x by a joint least-squares fit with a DC term."""
+    return np.abs(fit_phasors(time, x, frequencies))
 
 
 def mean(time, x, y=None):

@@ -192,3 +192,17 @@ def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert modelbench.main([]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_flicker_corner_of_white_and_flicker_noise():
+    frequency = np.logspace(5, 7, 21)
+    density = 8e-18 * (1 + 240e3 / frequency)
+    assert modelbench.flicker_corner(frequency, density, "deck") == pytest.approx(240e3, rel=1e-6)
+    doubled = 8e-18 * (1 + 480e3 / frequency)
+    assert modelbench.flicker_corner(frequency, doubled, "deck") == pytest.approx(480e3, rel=1e-6)
+
+
+def test_flicker_corner_needs_both_parts():
+    frequency = np.logspace(5, 7, 21)
+    with pytest.raises(BenchError):
+        modelbench.flicker_corner(frequency, np.full_like(frequency, 8e-18), "deck")

@@ -52,5 +52,11 @@ crossings: netlists
 characterise: netlists layout extracted
 	$(PYTHON) -m quadmix.characterise
 
+# the datasheet and its curves from the last signoff run and the recorded characterisation;
+# RUN names the signoff run, as in RUN='CI run of commit 4f8f263'
+datasheet:
+	@test -n "$(RUN)" || { echo "name the signoff run: make datasheet RUN='...'" >&2; exit 1; }
+	$(PYTHON) doc/plots/datasheet.py --run "$(RUN)"
+
 clean:
 	rm -rf build

@@ -5,7 +5,9 @@ The architecture was reviewed before any circuit was drawn, from the requirement
 Each finding below was worked through a concrete case, and the architecture was changed before design work
 started. The last column names the test or signoff run in this repository that covers the finding. A second
 review of the same documents added findings 11 and 12. Findings 13 to 19 come from the review of the first whole
-mixer, which read its netlists, the raw files of every corner and of the mismatch samples.
+mixer, which read its netlists, the raw files of every corner and of the mismatch samples. Findings 20 to 22 come
+from the review of the drawn core and the model, which ran CI on a clean clone and read the netlists, the layout
+plot, the tone waveforms at tt and slow_hot and the fault results.
 
 .. list-table::
    :header-rows: 1
@@ -171,3 +173,31 @@ mixer, which read its netlists, the raw files of every corner and of the mismatc
      - A window end within half a time step of the last point is accepted. The bleed resistor is 1.41 µm by
        83.6 µm, 19.5 kohm as before.
      - ``tests/test_tone.py`` (test_window_end_one_rounding_short). The switch_core schematic.
+   * - 20
+     - The shared schematic-png tool rendered only the device symbols of the wide sheets (divider, phase_gen,
+       switch_core, bias), because ImageMagick stopped on the classes that xschem writes.
+     - minor
+     - The tool now writes the classes inline. The pending row on it was removed.
+     - The four wide sheets were rendered once with the tool and show their wires and devices (outside CI).
+   * - 21
+     - Mismatch sample 15 of the fast_hot tone run showed IF drift, a second harmonic of the IF and a 0.67 mV offset on
+       the capacitor of path 2 alone, with the cause unknown.
+     - minor
+     - The waveforms of that sample show no leaking switch or junction. The charge left at switch-off followed the
+       solver's step pattern through the gate's fall at the 20 ps step limit, and a 5 ps, 10 ps or 19 ps limit
+       removed the offset. The rows judged at tt move by at most 0.34 dB, so the benches keep 20 ps and the crossing
+       notes say how to read mismatch runs away from tt.
+     - Scratch reruns at other step limits and tolerances, recorded in the design notes (A solver artefact on one
+       capacitor at fast_hot) and the crossing notes.
+   * - 22
+     - The front-end figures that a receiver needs (input impedance, LO leakage at the RF pin, IIP2, compression,
+       clock duty range, harmonic response) were not measured, and there was no datasheet.
+     - serious
+     - The tone and response benches give the input impedance and return loss, the lo_leakage bench the LO harmonics
+       at the RF pin with own rows at the guaranteed levels, and `make characterise` the compression, blocking,
+       IIP2, offset, supply rejection, duty range, harmonic response, multitone level and noise against IF.
+       ``make datasheet`` writes the datasheet.
+     - Rows lo_leakage_1x to lo_leakage_4x, their mismatch rows, lo_leakage_8x and lo_leakage_settle of
+       ``signoff/mixer.toml``. ``tests/test_impedance.py``, ``tests/test_lo_leakage.py``, ``tests/test_blocker.py``,
+       ``tests/test_iip2.py``, ``tests/test_psrr.py``, ``tests/test_characterise.py`` and the flicker-corner tests in
+       ``tests/test_modelbench.py``. The records in ``doc/records`` and the datasheet.

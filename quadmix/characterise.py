@@ -78,8 +78,8 @@ def commit():
     return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
-def command(sweep, corner, point, folder, cores):
-    words = ["signoff", "sim", CONFIG, sweep.bench, "--corner", corner, "--samples", str(sweep.samples),
+def command(sweep, corner, point, samples, folder, cores):
+    words = ["signoff", "sim", CONFIG, sweep.bench, "--corner", corner, "--samples", str(samples),
              "-j", str(cores), "--out", folder]
     for key, value in point.items():
         words += ["--at", f"{key}={value:g}"]
@@ -120,9 +120,10 @@ def readings(folder, bench):
     return found
 
 
-def run_point(sweep, corner, point, revision, cores):
-    folder = os.path.join(OUT, sweep.name, f"{corner}_{sweep.label(point)}")
-    words = command(sweep, corner, point, folder, cores)
+def run_point(sweep, corner, point, samples, revision, cores):
+    """One signoff sim: the identical-path run of a point (samples 0), or its mismatch samples alone."""
+    folder = os.path.join(OUT, sweep.name, f"{corner}_{sweep.label(point)}" + "_samples" * bool(samples))
+    words = command(sweep, corner, point, samples, folder, cores)
     done = subprocess.run(words, capture_output=True, text=True)
     line = shlex.join(words)
     base = {"sweep": sweep.name, "corner": corner, "point": sweep.label(point), "command": line, "commit": revision}
@@ -130,8 +131,9 @@ def run_point(sweep, corner, point, revision, cores):
         if done.returncode != 0:
             raise CharacteriseError(f"exit {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
         found = readings(folder, sweep.bench)
-        if sweep.samples and len(found) != sweep.samples + 1:
-            raise CharacteriseError(f"{len(found)} runs, expected {sweep.samples + 1}")
+        expected = list(range(1, samples + 1)) if samples else [0]
+        if sorted(found) != expected:
+            raise CharacteriseError(f"runs of samples {sorted(found)}, expected {expected}")
     except CharacteriseError as error:
         print(f"{sweep.name} {corner} {sweep.label(point)}: failed: {error}", file=sys.stderr)
         return [dict(base, sample="", figure="failed", value="", status=str(error).replace("\n", " "))]
@@ -336,16 +338,15 @@ def main(argv=None):
     else:
         chosen = [s for s in SWEEPS if not args.sweeps or s.name in args.sweeps]
         revision = commit()
-        # a sampled sweep runs alone on every core, the other points one core each side by side
+        # the mismatch samples of a sweep run alone on every core, the other points one core each side by side
         fresh = []
         for sweep in [s for s in chosen if s.samples]:
             for corner in sweep.corners:
                 for point in sweep.points:
-                    fresh += run_point(sweep, corner, point, revision, args.jobs)
-        jobs = [(sweep, corner, point) for sweep in chosen if not sweep.samples
-                for corner in sweep.corners for point in sweep.points]
+                    fresh += run_point(sweep, corner, point, sweep.samples, revision, args.jobs)
+        jobs = [(sweep, corner, point) for sweep in chosen for corner in sweep.corners for point in sweep.points]
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = [pool.submit(run_point, sweep, corner, point, revision, 1) for sweep, corner, point in jobs]
+            futures = [pool.submit(run_point, sweep, corner, point, 0, revision, 1) for sweep, corner, point in jobs]
             fresh += [row for future in futures for row in future.result()]
         kept = []
         if args.sweeps and os.path.exists(RUNS):

@@ -146,6 +146,12 @@ signoff/mixer.toml model --corner tt --samples 0`. `python3 doc/plots/model.py -
 a signoff run's spec folder. CI (.ci/run) installs what it needs, runs the same
 commands and prints signoff/pending.
 
+The datasheet is [doc/datasheet.md](doc/datasheet.md). `make characterise` runs the sweeps that are too long for CI
+(compression, blocking, IIP2 and output offset, supply rejection, clock duty range, harmonic response, multitone
+level and the model's noise figure against IF) from benches/characterise.toml, about an hour on six cores, and
+records every figure with its command and commit in doc/records. `make datasheet RUN='CI run of commit ...'` then
+writes the datasheet's tables and curves from the last `signoff run` (build/signoff) and those records.
+
 The tools are ngspice, xschem, Magic, netgen and KLayout with the sky130A PDK under $PDK_ROOT, Python 3 with
 numpy and scipy, and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
@@ -158,15 +164,13 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | layout/ | the Magic script that draws the switch core, and the script that joins the fingers of its extraction |
 | spice/ | mixer.spice, the top level |
 | benches/ | ngspice testbenches, one a bench, and the stimulus files that they share |
-| quadmix/ | raw-file reader, the FFT, response, two-tone and start-up measurements, the model and its bench |
+| quadmix/ | raw-file reader, the FFT, response, two-tone, start-up, input impedance, LO leakage, blocker, IIP2 and supply rejection measurements, the model and its bench, the characterisation sweeps |
 | signoff/ | configurations, the copies of the locked limits, and the pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
-| doc/ | design review table, cell notes, design notes, model notes, waveform notes, plots and the scripts that draw them (doc/plots) |
+| doc/ | datasheet and its template, design review table, cell notes, design notes, model notes, waveform notes, plots and the scripts that draw them (doc/plots), characterisation records (doc/records) |
 
 ## Pending
 
 signoff/pending holds every open item, and CI prints it. In short:
 
-- The datasheet and the multitone level comparison are not built or run yet.
-- The shared schematic-png tool can't render the wider sheets, which were read from xschem's SVG instead.
 - The eight-path harmonic-rejection version is later work.

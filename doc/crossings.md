@@ -49,5 +49,9 @@ A scratch copy of the tone deck that saved every LO stage (design notes) put the
 Sample 15 reads 0.072% of IF drift, where the other 19 read under 0.001%. In that sample the capacitor of path 2
 alone changes its 2 MHz amplitude by 0.15% between the window halves, carries a second harmonic of the IF of 20 µV
 (-49 dBc, under 1 µV in the other samples) and rests 0.67 mV above the other three capacitors. Its switch gate's duty
-is steady between the halves. The cause was not found. The drift row is judged at the five nominal corners, where
-it reads under 0.001%, and this sample also stays under its 0.1%.
+is steady between the halves. The cause is the solver and not the circuit. At the benches' 20 ps step limit ngspice
+takes two or three steps through each gate's fall, and the charge left on a capacitor at switch-off follows where
+they land, which varied from cycle to cycle on path 2 of this sample. With a 5 ps or 19 ps step limit the offset and
+the harmonic were gone (design notes, A solver artefact on one capacitor at fast_hot). The image rejection and drift
+of the samples above carry that artefact, and a mismatch run away from tt must be read with a 10 ps step limit. The
+drift row is judged at the five nominal corners, where it reads under 0.002%.

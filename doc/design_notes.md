@@ -124,6 +124,46 @@ noise is white, and the bench now reads it at 10 kHz, where the capacitor is far
 with the gain between 0.99 and 1.001. The input-referred noise was never the problem: the switch's noise and the
 input see the same divider, so their ratio is the switch's series noise at any frequency.
 
+**A solver artefact on one capacitor at fast_hot.** The fast_hot mismatch run of `make crossings` (crossing notes)
+read 0.072% of IF drift in sample 15, with a second harmonic of the IF and a 0.67 mV offset on the capacitor of path 2
+alone. Its waveforms were read in scratch copies of that sample's tone deck, with the RF node, the four B nodes, the
+gates and each switch's currents and threshold saved (working tree after commit 0c5b228). Nothing in the circuit
+sets path 2 apart. Every gate rests at 0.25 mV when low, the off switch of path 2 carries 0.36 nA like the others
+(a 0.67 mV offset would need about 2.6 µA), the junction currents are tens of picoamperes and the path-2 switch's
+threshold (627.2 mV) lies inside the range of the four. The RF kickback (at most −61 mV) is about 0.55 V short of
+turning an off switch on. What does differ is the solver's step pattern. At reltol = 1e-3 with the tone bench's
+20 ps step limit, ngspice takes two or three steps through each gate's fall, and the charge left on the capacitor at
+switch-off depends on where they land. The fall of G2 moved by 0.49 ps rms from one LO cycle to the next, where every
+other gate repeated to 0.01 ps, and the only other paths with such jitter (path 0 of samples 8 and 10) showed the same
+offset in a milder form.
+
+| Sample 15, schematic core, fast_hot | B2 above the other capacitors | Second harmonic on B2 | Drift | Gain | Image rejection |
+|---|---|---|---|---|---|
+| as run in the benches, 20 ps step | 0.69 mV | −43.5 dBc | 0.0012% | 15.877 dB | 58.97 dB |
+| 19 ps step | 0.05 mV | −79 dBc | 0.0002% | 15.851 dB | 64.2 dB |
+| 5 ps step | 0.014 mV | −77 dBc | 0.0002% | 15.872 dB | 57.33 dB |
+| reltol = 1e-4, 20 ps step | 0.008 mV | −72 dBc | 0.019% | 15.874 dB | 58.37 dB |
+
+The present tree reads 0.0012% for sample 15, not the recorded 0.072%. Since that run the schematic core has lost its
+50 fF RF wire estimate and the B nodes have gained 20 fF route estimates, so the circuit and its step pattern are
+not those of the recorded run. On the extracted core the same artefact is larger. The
+fast_hot mismatch run of the tone bench on signoff/mixer.toml (`signoff sim` with 15 samples, same tree) read up to
+0.097% of drift (sample 1) and single capacitor nodes with second harmonics of −30 dBc to −53 dBc. Sample 1 read 43.8 dB
+of image rejection at the 20 ps step, 57.7 dB at a 10 ps step and 58.1 dB at 5 ps, with its drift down to 0.0002%.
+The mixer is not affected, and no row is. image_rejection is judged at tt, where the worst sample (8) read 45.10 dB
+at 20 ps, 45.44 dB at 10 ps and 45.35 dB at 5 ps (scratch copies of that sample's deck from the signoff run of the
+tree of commit 4f8f263), and if_drift and the gain rows are judged without mismatch, where the drift stays under
+0.002%. A 10 ps step limit in the tone bench takes 163 s to 166 s of analysis against 100 s, above the 2.5 CPU minutes a
+run that the architecture allows (Budgets, Simulation time), so the benches keep 20 ps. Image rejection and drift
+figures of mismatch samples away from tt are the solver's at that step, and must be read with a 10 ps step limit.
+
+**Supply rejection read at the solver's floor.** The supply rejection deck first ran at reltol = 1e-3. Identical paths
+read 57 dB to 61 dB, where a symmetric circuit with RF at rest should give no differential spur, and at reltol = 1e-4
+the same deck read 66 dB to 75 dB (`signoff sim` of the psrr bench at tt, tree of commit 0c5b228 with the new benches).
+The output nodes rest near 0.36 V, and a relative tolerance of 1e-3 leaves tens of microvolts of error between
+them. The deck now runs at reltol = 1e-4, and the characterisation records its identical-path figure as the method's
+floor next to the mismatch samples.
+
 ## Decisions
 
 **Model parameters from the corner's own blocks.** The model bench simulates its blocks with the same header,
@@ -149,12 +189,14 @@ notes (Results).
 same 20 samples as image_rejection, so that every CI run records the model's image rejection of each sample next
 to the tone bench's. It is printed and gates nothing.
 
-
 **Extracted netlist.** Both configurations simulate build/switch_core.extracted.spice, which `make extracted`
 writes from Magic's flat extraction by joining the parallel fingers of each transistor (layout/merge_fingers.py).
 W is summed, nf is the finger count, and the drain and source areas and perimeters are summed on their own
 terminals. Every capacitor that Magic extracts is kept, and signoff checks that the netlist matches the schematic.
-A single device of nf fingers is also what the schematic simulates, so the mismatch draws are the same in both.
+A single device of nf fingers is also what the schematic simulates, but a seed still draws other device values on
+the two netlists. At fast_hot, seed 15 gives the four switches thresholds of 625.5, 624.4, 627.2 and 628.0 mV on the
+schematic core and 624.8, 626.5, 624.9 and 628.5 mV on the extracted core (scratch runs of the tone deck on the working
+tree after commit 0c5b228), so a mismatch sample of one netlist is not the same sample of the other.
 Against the netlist with the fingers apart, the joined one read 15.693 dB of gain at tt (15.692 dB) and an IIP3 of
 -8.81 dBm at slow_cold (-8.84 dBm with the fingers apart at reltol = 1e-4), in scratch `signoff sim` runs of one
 bench at one corner on the working tree of commit 1c8b142. The extraction counts the met4 over each MIM unit's top
@@ -229,3 +271,55 @@ twotone_floor holds the margin at 20 dB at least.
 hot at 1.62 V with low resistors and capacitors, slow_hot with low resistors and capacitors, and fast_cold with high
 resistors and capacitors. `make crossings` runs them with `signoff sim` from benches/crossings.toml, which is not a
 sign-off configuration, and the results are in the crossing notes.
+
+**LO leakage at the RF pin.** With the RF source at rest the RF pin carries a spike of about −43 mV at each falling
+gate and +10 mV to +28 mV at each rising one (tt), four of each an LO period, so the strongest lines are at 4×LO
+(1727.68 MHz) and 8×LO (3455.36 MHz). In the signoff run of the tree of commit 4f8f263 they reach −34.2 dBm and
+−32.2 dBm at slow_cold, 13 dB and 15 dB over the −47 dBm receiver limit of ETSI EN 300 220-1 above 1 GHz. LO, 2×LO and
+3×LO come only from mismatch and stay under −70 dBm. Their source was split in scratch copies of the lo_leakage deck
+at tt (working tree after commit 0c5b228), some with the core alone driven by the recorded gate waveforms, which read
+the whole mixer's lines within 0.01 dB.
+
+| Change, tt | 4×LO (dBm) | 8×LO (dBm) |
+|---|---|---|
+| none | −38.3 | −34.4 |
+| extracted coupling from the gate and L lines to RF removed | −38.8 | −34.8 |
+| switch 24 µm (half) | −41.9 | −37.3 |
+| ideal gate drive, equal 47 ps edges, gap at 0.3 V 27 ps, 10 ps, 0 ps | −39.1, −41.2, −43.0 | −35.0, −37.3, −39.2 |
+| ideal gate drive, equal 47 ps edges crossing at mid-rail | −60.2 | −55.3 |
+| ideal half-size dummy switch in antiphase, same edge; 10 ps late | −53.6; −45.7 | −52.1 |
+| last inverter's NMOS 12 µm to 6 µm | −42.3 | −38.3 |
+| last inverter's NMOS 12 µm to 4 µm | −46.9 | −42.4 |
+
+The layout's coupling gives about 5% of each line and the switches' own gate and channel charge the rest. The charge
+does not cancel because one gate's fall and the next gate's rise inject 60 ps to 70 ps apart, and the gap between
+them is largest at slow_cold (93 ps at 0.3 V), which is why that corner is worst. Every change on chip that was run
+trades the line against a real cost. Closer edges make adjacent switches conduct together at the fast corners (the
+6 µm NMOS puts 9.7 ps a period of both gates above 0.5 V at fast_hot), a narrower switch costs gain and noise and
+reaches the limit at no corner, and a dummy switch needs its drive aligned to within about 5 ps. None brings
+slow_cold under −47 dBm without overlap. The mixer is therefore left as it is, the levels at every corner and over
+six mismatch samples at tt are held by own rows (lo_leakage_1x to lo_leakage_4x and their mismatch rows,
+lo_leakage_8x, and lo_leakage_settle for a settled window), and the datasheet states the isolation that the front
+end must give at 1.73 GHz and 3.46 GHz.
+
+**Input impedance.** The tone and response benches save the RF pin, and the measurement fits the source and the
+pin's voltage at each tone together with the tone's mirror about the LO, the IF offsets and the first eight LO
+harmonics, which the pin also carries. The impedance is 50 ohm times V_rf / (V_src − V_rf). At tt the tone bench
+reads 94.2 − j171.6 ohm at 433.92 MHz and the response bench, with twelve tones, 94.0 − j171.8 ohm at the same
+frequency.
+
+**Characterisation.** The sweeps that CI can't afford are run by `make characterise` with `signoff sim` on
+benches/characterise.toml, which includes the locked limits for the five corners and simulates the extracted core.
+Each point is its own run, and every figure that a run prints is recorded with its command and commit in
+doc/records, with the figures derived from each sweep in a summary beside it. A run that fails is recorded as failed.
+The clock duty, the tone level and frequency and the blocker are parameters of the decks with the benches' values as
+defaults. IIP2 uses two tones at −30 dBm, as the two-tone bench does, and reltol = 1e-4, and the difference product is
+fitted together with the LO harmonics on the outputs, because 1.1 mV of LO ripple on differential I would otherwise
+leak into a bin 80 dB to 90 dB under the tones. The supply rejection applies its five ripple tones at once, 10 mV
+each with Schroeder phases, and reads each one's spur on the worse of I and Q. The sweeps with mismatch also run
+identical paths, whose figure is the method's floor.
+
+**Datasheet.** doc/datasheet.md is written by `make datasheet` (doc/plots/datasheet.py) from doc/datasheet.template.md,
+the run folders of the last `signoff run signoff/mixer.toml`, the switch core's abstract and report, and the
+characterisation records. The run that made the signoff figures is named on the command line, and the records name
+their own commit. A figure that the template needs and no source gives stops the script.

@@ -9,7 +9,7 @@
 
 * available power of each RF tone from 50 ohm, and its open-circuit peak
 .param pin_dbm=-40
-.param vtone={sqrt(0.4*pow(10, pin_dbm/10))}
+.param vtone={sqrt(0.4*pow(10,pin_dbm/10))}
 
 * complementary clock from 50 ohm with real edges
 vckp ckp_open 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty*tck-tedge} {tck})

@@ -128,7 +128,9 @@ def run_point(sweep, corner, point, samples, revision, cores):
     line = shlex.join(words)
     base = {"sweep": sweep.name, "corner": corner, "point": sweep.label(point), "command": line, "commit": revision}
     try:
-        if done.returncode != 0:
+        # exit 1 is also a row missed at a corner that the sweep forces (power at fast_hot), so the runs' own
+        # figures decide: every run must have printed them
+        if done.returncode not in (0, 1):
             raise CharacteriseError(f"exit {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
         found = readings(folder, sweep.bench)
         expected = list(range(1, samples + 1)) if samples else [0]

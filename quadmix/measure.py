@@ -31,7 +31,8 @@ def _sidebands(time, in_phase, quadrature, frequency):
 def tone(raw, lo, rf, window, gates=None, vtn=0.3, vdd=None):
     time, source, in_phase, quadrature = _baseband(raw, window)
     span = time[-1] - time[0]
-    intermediate = rf - lo
+    # a tone near an odd LO harmonic converts to its distance from that harmonic
+    intermediate = rf - round(rf / lo) * lo
     on_bin(intermediate, span)
 
     # strongest component of I + jQ, DC and LO ripple excluded

@@ -220,3 +220,18 @@ def test_command_on_missing_vector(tmp_path, grid, tone_signals, raw_writer, mod
     signals = tone_signals(grid(), gain=GAIN)
     del signals["v(qn)"]
     assert_failed(module(["tone", "--raw", raw_writer(tmp_path / "tone.raw", signals)]))
+
+
+def test_tone_near_the_third_harmonic(tmp_path, grid, raw_writer, figures):
+    # 3xLO + 2 MHz converts to the image side of I + jQ, at one third of the wanted gain
+    time = grid()
+    rf = 3 * LO + 2e6
+    source = 6.32e-3 * np.cos(2 * np.pi * rf * time + 0.3)
+    in_phase = GAIN * 0.6 * 6.32e-3 * np.cos(2 * np.pi * 2e6 * time + 1.0)
+    quadrature = -GAIN * 0.6 * 6.32e-3 * np.sin(2 * np.pi * 2e6 * time + 1.0)
+    signals = {"time": time, "v(src)": source, "v(ip)": 0.4 + in_phase / 2, "v(in)": 0.4 - in_phase / 2,
+               "v(qp)": 0.4 + quadrature / 2, "v(qn)": 0.4 - quadrature / 2,
+               "v(vdd)": np.full_like(time, 1.8), "i(vsup)": np.full_like(time, -2.5e-3)}
+    result = figures("tone", "--raw", raw_writer(tmp_path / "tone.raw", signals), "--rf", rf)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(GAIN * 0.6), abs=0.05)
+    assert result["if_mhz"] == pytest.approx(-2.0, abs=0.01)

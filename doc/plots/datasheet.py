@@ -109,6 +109,13 @@ class Records:
                 return float(row["value"])
         raise DataError(f"characterisation summary has no {sweep} {corner} {figure}")
 
+    def optional(self, sweep, corner, figure):
+        """A summary figure that may be empty, as an edge that lies beyond the sweep is; None then."""
+        for row in self.summary:
+            if (row["sweep"], row["corner"], row["figure"]) == (sweep, corner, figure):
+                return None if row["value"] == "" else float(row["value"])
+        raise DataError(f"characterisation summary has no {sweep} {corner} {figure}")
+
     def note(self, sweep, corner, figure):
         for row in self.summary:
             if (row["sweep"], row["corner"], row["figure"]) == (sweep, corner, figure):
@@ -240,10 +247,10 @@ def lo_leakage(run, row_limits):
         worst = max(nominal + samples)
         levels[n] = worst
         rows.append([f"{n}×LO", fixed(frequency / 1e6, 2), fixed(float(np.median(samples))), fixed(worst), guaranteed,
-                     fixed(limit, 0), fixed(worst - limit)])
+                     fixed(limit, 0), fixed(limit - worst)])
     table = markdown_table(["Harmonic", "Frequency (MHz)", "Typ, median of 6 samples at tt (dBm)",
                             "Max, five corners and 6 samples (dBm)", "Guaranteed by own row (dBm)",
-                            "ETSI EN 300 220-1 receiver limit (dBm)", "Max over the limit (dB)"], rows)
+                            "ETSI EN 300 220-1 receiver limit (dBm)", "Margin to the limit (dB)"], rows)
     return table, levels
 
 
@@ -269,19 +276,31 @@ def harmonic(records):
 
 
 def duty(records):
-    rows = []
-    ranges = {}
+    """The duty range of each corner, and the range common to all, as text; an edge beyond the sweep is a bound."""
+    swept = [100 * p for p, _ in records.series("duty", "tt", "duty", "irr_db")]
+    rows, common = [], {}
     for corner in ("tt", "slow_cold", "fast_hot"):
         cells = [corner]
         for limit in (30, 40):
-            low = records.value("duty", corner, f"duty_min_{limit}db_pct")
-            high = records.value("duty", corner, f"duty_max_{limit}db_pct")
-            ranges.setdefault(limit, []).append((low, high))
-            cells.append(f"{low:.2f} to {high:.2f}")
+            low = records.optional("duty", corner, f"duty_min_{limit}db_pct")
+            high = records.optional("duty", corner, f"duty_max_{limit}db_pct")
+            cells.append(f"{'below ' + fixed(min(swept), 0) if low is None else fixed(low, 2)} to "
+                         f"{'above ' + fixed(max(swept), 0) if high is None else fixed(high, 2)}")
+            edges = common.setdefault(limit, [[], []])
+            edges[0].append(min(swept) if low is None else low)
+            edges[1].append(max(swept) if high is None else high)
         rows.append(cells)
     table = markdown_table(["Corner", "Duty with image rejection ≥ 30 dB (%)", "Duty with image rejection ≥ 40 dB (%)"], rows)
-    common = {limit: (max(low for low, _ in pairs), min(high for _, high in pairs)) for limit, pairs in ranges.items()}
-    return table, common
+    return table, {limit: (max(lows), min(highs)) for limit, (lows, highs) in common.items()}
+
+
+def duty_one_percent(records):
+    """Image rejection at 49% and 51% duty at every corner of the duty sweep."""
+    found = [value for corner in ("tt", "slow_cold", "fast_hot")
+             for duty, value in records.series("duty", corner, "duty", "irr_db") if abs(abs(duty - 0.5) - 0.01) < 1e-9]
+    if len(found) != 6:
+        raise DataError(f"the duty sweep has {len(found)} runs at 49% and 51%, expected 6")
+    return found
 
 
 # ---------------------------------------------------------------- plots
@@ -348,7 +367,7 @@ def plot_twotone(run, label):
 
 
 def plot_noise(records):
-    figure, axis = plt.subplots(figsize=(5.6, 3.2), dpi=90)
+    figure, axis = plt.subplots(figsize=(6.6, 3.2), dpi=90)
     for corner in CORNERS:
         values = records.figures("noise", corner)
         points = [(values[f"sweep{k}_mhz"], values[f"sweep{k}_nf_db"]) for k in range(1, 100) if f"sweep{k}_nf_db" in values]
@@ -375,7 +394,7 @@ def plot_return_loss(run, label):
 
 
 def plot_lo_leakage(run, label):
-    figure, axis = plt.subplots(figsize=(5.6, 3.2), dpi=90)
+    figure, axis = plt.subplots(figsize=(6.8, 3.2), dpi=90)
     orders = np.arange(1, 9)
     frequency = orders * F_LO / 1e6
     for corner in CORNERS:
@@ -386,10 +405,8 @@ def plot_lo_leakage(run, label):
     axis.step([0, 1000, 1000, 4000], [ETSI_BELOW_1GHZ, ETSI_BELOW_1GHZ, ETSI_ABOVE_1GHZ, ETSI_ABOVE_1GHZ], "r-", lw=1,
               where="post", label="ETSI receiver limit")
     axis.set_ylim(-135, -20)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("at the RF pin into 50 Ω (dBm)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6, ncol=2)
+    dress(axis, "frequency (MHz)", "at the RF pin into 50 Ω (dBm)", 0)
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     return save(figure, "lo_leakage", f"LO harmonics at the RF pin, RF at rest ({label})")
 
 
@@ -411,6 +428,8 @@ def plot_characterisation(records):
     axes[1].set_ylabel("gain of the wanted tone (dB)")
     axes[2].axhline(30, color="r", lw=1)
     axes[2].axhline(40, color="r", lw=1, ls=":")
+    # identical paths read 70 dB to 94 dB at 50%, the solver's floor; the axis shows the limits
+    axes[2].set_ylim(20, 70)
     axes[2].set_xlabel("2xLO clock duty (%)")
     axes[2].set_ylabel("image rejection (dB)")
     for axis in axes:
@@ -444,7 +463,9 @@ def main(argv=None):
     try:
         run = Run(args.spec)
         records = Records(args.records)
-        records.label = f"characterisation of commit {records.commit}"
+        commits = records.commit.split(", ")
+        records.label = (f"characterisation of commit {commits[0]}" if len(commits) == 1 else
+                         f"characterisation of commits {', '.join(commits[:-1])} and {commits[-1]}")
         width, height = core_size(args.lef)
         leakage_table, leakage = lo_leakage(run, row_limits(ROOT / "signoff/mixer.toml"))
         duty_table, duty_range = duty(records)
@@ -465,6 +486,11 @@ def main(argv=None):
             "nf_tt": fixed(run.figure("model", "tt", "nf_db"), 1),
             "nf_max": fixed(max(run.corners("model", "nf_db")), 1),
             "iip3_min": fixed(min(run.corners("twotone", "iip3_dbm")), 1),
+            "iip3_tt": fixed(run.figure("twotone", "tt", "iip3_dbm"), 1),
+            "p1db_tt": fixed(records.value("compression", "tt", "input_p1db_dbm"), 1),
+            "iip2_median": fixed(records.value("iip2", "tt", "median_iip2_dbm"), 0),
+            "irr_duty1_min": fixed(min(duty_one_percent(records)), 1),
+            "irr_duty1_max": fixed(max(duty_one_percent(records)), 1),
             "irr_min": fixed(min(run.samples("image_rejection").values()), 1),
             "power_tt": fixed(run.figure("tone", "tt", "power_mw"), 1),
             "zin_re_tt": fixed(run.figure("tone", "tt", "zin_re_ohm"), 0),
@@ -502,8 +528,8 @@ def main(argv=None):
         return 1
     Path(args.out).write_text(text)
     for path in plots:
-        print(f"wrote {path.relative_to(ROOT)}")
-    print(f"wrote {Path(args.out).relative_to(ROOT)}")
+        print(f"wrote {path}")
+    print(f"wrote {args.out}")
     return 0
 
 

@@ -95,8 +95,8 @@ bandwidth of at least 5 MHz, IIP3 of at least −12 dBm, noise figure of at most
 ## LO leakage at the RF pin
 
 With the RF source at rest, the RF pin carries the charge that every switch moves at each gate edge. Each LO period
-has four such events, one for every phase, so the strongest lines are at 4×LO and 8×LO. LO, 2×LO and 3×LO appear
-only through mismatch between the four paths. The levels are the power delivered into the 50 Ω source.
+has four such events, one for every phase, so the strongest lines are at 4×LO and 8×LO. The other harmonics
+appear only through mismatch between the four paths. The levels are the power delivered into the 50 Ω source.
 
 {{table_lo_leakage}}
 
@@ -104,8 +104,8 @@ The limits are the receiver spurious-emission limits of ETSI EN 300 220-1 for sh
 1 GHz, −47 dBm above), which apply at the antenna port. The 4×LO line reaches {{leak4_max}} dBm and the 8×LO line
 {{leak8_max}} dBm, {{isolation_4x}} dB and {{isolation_8x}} dB over the limit. The front end between the antenna
 and this pin must therefore attenuate 1.73 GHz and 3.46 GHz by at least {{isolation_needed}} dB, which includes
-6 dB of margin. A 433.92 MHz input filter or an LNA's reverse isolation each give this, and the LO and its second
-and third harmonics need no isolation. Most of each line comes from the switches' own gate and channel charge,
+6 dB of margin, from the LNA's reverse isolation, an input filter that rejects these bands, or both. The
+other harmonics lie under the limit without isolation. Most of each line comes from the switches' own gate and channel charge,
 which does not cancel between the turn-off of one phase and the turn-on of the next because the two edges are some
 60 ps to 70 ps apart (design notes, LO leakage at the RF pin).
 
@@ -114,7 +114,10 @@ which does not cancel between the turn-off of one phase and the turn-on of the n
 A passive mixer driven by square phases also converts tones near the odd LO harmonics. The table gives the gain
 for a tone at 3×LO + 2 MHz (1297.76 MHz) and at 5×LO + 2 MHz (2161.6 MHz, inside the UMTS band 1 downlink), read on
 differential I at 2 MHz, and its rejection against the gain at LO + 2 MHz. On I + jQ the third harmonic's product
-appears at the image frequency and the fifth's at the wanted one.
+appears at the image frequency and the fifth's at the wanted one. The rejection follows
+sin(nπD) / (n·sin(πD)) of the switches' conduction duty D, which the non-overlap gaps and the gate edges shorten to
+0.18 at slow_cold and 0.23 at the fast corners (model notes). The short windows cost the third harmonic part of the
+9.5 dB that a 25% window would give, and bring the fifth near a null at slow_hot.
 
 {{table_harmonic}}
 
@@ -124,9 +127,11 @@ meant to cancel both.
 
 ## Clock duty cycle
 
-A duty cycle away from 50% moves the slave latch's edges against the master's, which is an I/Q phase error of
-(duty − 50%) × 1.1576 ns, 1.8° a percent at the LO. The transistor figures below are for identical paths. The
-worst mismatch sample at tt loses a further part of its margin, since its own phase error adds to the clock's.
+A duty cycle away from 50% moves the slave latch's edges against the master's by (duty − 50%) × 1.1576 ns, which is
+1.8° of the LO a percent. Part of that shift widens or narrows the phases instead of moving their centres, so a 1%
+error reads {{irr_duty1_min}} dB to {{irr_duty1_max}} dB of image rejection over the three corners, where a 1.8°
+phase error alone would give 36 dB. The figures below are for identical paths. A mismatch sample loses part of its
+margin, since its own phase error adds to the clock's.
 
 {{table_duty}}
 
@@ -164,8 +169,8 @@ phase generator, LO drivers, buffers and bias cell are schematics with estimated
 **RF input.** The mixer presents {{zin_re_tt}} − j{{zin_im_tt}} Ω at 433.92 MHz (tt), a return loss of
 {{return_loss_tt}} dB against 50 Ω. Its gain is given from the source's open-circuit voltage, so the mismatch is
 already counted in it. It is meant to follow an LNA whose output behaves as a 50 Ω voltage source. The impedance
-falls towards the source's resistance as the tone moves away from the LO (curve above), which is the band-pass
-response of the four-path filter. The RF pin must sit at VSS in DC. The internal 19.5 kΩ bleed holds it there
+changes quickly within the IF bandwidth of the LO (curve above), which is the band-pass response of a four-path
+filter. The RF pin must sit at VSS in DC. The internal 19.5 kΩ bleed holds it there
 when the input is AC-coupled. A signal that drives the pin more than one switch threshold (about 0.6 V) below VSS
 turns the off switches on.
 
@@ -187,9 +192,17 @@ running. With EN low the mixer draws at most {{idle_max}} µA with the clock sta
 **Output loading.** The outputs are the drains of the buffer pair across res_high_po loads of about 0.7 kΩ, so the
 next stage must present a high impedance. The gain and bandwidth are given with 1 pF on each pin.
 
-**Receiver budget.** At tt the mixer gives {{gain_tt}} dB of conversion gain, {{nf_tt}} dB SSB noise figure (model
-estimate) and the IIP3, IIP2 and compression figures of the electrical characteristics, all referred to the available
-power of a 50 Ω source.
+**Receiver budget.** The figures below are referred to the available power of a 50 Ω source. The worst case is the
+lowest figure over the five corners, and for IIP2 over 20 mismatch samples at tt.
+
+| Figure | tt | Worst case | Unit |
+|---|---|---|---|
+| Conversion gain | {{gain_tt}} | {{gain_min}} | dB |
+| SSB noise figure at 2 MHz, model estimate | {{nf_tt}} | {{nf_max}} | dB |
+| In-band IIP3 | {{iip3_tt}} | {{iip3_min}} | dBm |
+| Input 1 dB compression point | {{p1db_tt}} | {{p1db_min}} | dBm |
+| IIP2 | {{iip2_median}} (median) | {{iip2_worst}} | dBm |
+| Image rejection | | {{irr_min}} | dB |
 
 ## Sign-off state
 

@@ -30,7 +30,8 @@ def _parser():
     parser.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/BENCH.raw)")
     parser.add_argument("--lo", type=float, default=431.92e6, help="LO frequency in Hz")
     parser.add_argument("--window", type=float, nargs=2, default=[0.5e-6, 1.5e-6], metavar=("T0", "T1"))
-    parser.add_argument("--rf", type=float, default=433.92e6, help="tone, blocker: frequency of the RF tone in Hz, read at its distance from the nearest LO harmonic")
+    parser.add_argument("--rf", type=float, default=433.92e6,
+                        help="tone, blocker: RF tone in Hz, read at its distance from the nearest LO harmonic")
     parser.add_argument("--tones", type=_numbers, help="IF offsets of the RF tones above the LO in Hz, comma separated")
     parser.add_argument("--gates", help="tone: the four switch gate vectors, phases 0 to 3, comma separated")
     parser.add_argument("--vtn", type=float, default=0.3, help="tone: switch threshold in V")

@@ -314,7 +314,7 @@ def dress(axis, xlabel, ylabel, legend=7):
 
 
 def save(figure, name, title):
-    figure.suptitle(title, fontsize=9)
+    figure.suptitle(title, fontsize=8)
     figure.tight_layout()
     path = PLOTS / f"datasheet_{name}.png"
     figure.savefig(path)

@@ -29,7 +29,7 @@ biased by a constant-g_m cell built on the same resistor, set the gain by a resi
 
 ## Results
 
-All figures are from the CI run of commit 39108f0 (`.ci/run` on a clean clone, which runs `signoff run
+All figures are from the CI run of commit 4e9a133 (`.ci/run` on a clean clone, which runs `signoff run
 signoff/mixer.toml` and `signoff run signoff/switch_core.toml`). The switch core is drawn in Magic
 (layout/switch_core.tcl, see the layout notes) and every figure of the whole mixer is simulated with its
 extraction (capacitance only, each transistor's fingers joined) in place of its schematic. The other five cells
@@ -50,12 +50,15 @@ the noise figure comes from .noise, because ngspice has no periodic noise analys
 | Power with LO and RF applied (mW) | ≤ 8 at tt | extracted | 5.79 | 3.58 | 5.08 | 6.57 | 9.16 |
 | Start-up, VDD current within 5% of its final value after VDD at 90% and after EN (µs) | ≤ 10 | extracted | 0.27 | 0.53 | 0.16 | 0.42 | 0.15 |
 | Peak VDD current after EN over its settled value (own row) | ≤ 1.5 | extracted | 1.01 | 1.02 | 1.01 | 1.39 | 1.00 |
-| IF amplitude change between the window halves (%, own row) | < 0.1 | extracted | 0.0003 | 0.0002 | 0.0002 | 0.0001 | 0.0018 |
+| IF amplitude change between the window halves (%, own row) | < 0.1 | extracted | 0.0003 | 0.0002 | 0.0002 | 0.0001 | 0.0003 |
 | Smaller IM3 product over the two-tone floor (dB, own row) | ≥ 20 | extracted | 36.3 | 42.5 | 43.1 | 44.6 | 45.4 |
 | SSB noise figure at 2 MHz, model estimate from .noise (dB) | ≤ 14 (stretch 11) | extracted | 8.31 | 8.32 | 10.17 | 7.03 | 8.85 |
 | Conversion gain from the model, model estimate (dB) | | extracted | 15.74 | 15.09 | 15.23 | 16.06 | 15.88 |
 | Model gain less transistor gain at tt (dB) | ≤ 1 | extracted | 0.05 | | | | |
 | Image rejection from the model, worst of the same 20 samples (dB, own stretch row) | ≥ 30 | extracted | 45.4 | | | | |
+| LO leakage at the RF pin into 50 ohm, 4xLO (dBm, own row) | ≤ -30 | extracted | -38.3 | -34.2 | -35.4 | -40.8 | -39.8 |
+| LO leakage at the RF pin into 50 ohm, 8xLO (dBm, own row) | ≤ -30 | extracted | -34.4 | -32.2 | -32.4 | -37.1 | -35.9 |
+| LO leakage at LO, 2xLO and 3xLO, worst of 6 mismatch samples (dBm, own rows) | ≤ -65, -65, -60 | extracted | -77.3, -74.0, -70.9 | | | | |
 
 The gain spread over the corners is 0.98 dB (limit 3 dB). The 20 mismatch samples read 45.1 dB to 63.5 dB of image
 rejection, so the 40 dB stretch row is met. The model reads 0.03 dB to 0.06 dB more gain than the transistors at
@@ -96,6 +99,8 @@ Figures printed with no row:
 | Saturation margin at the two-tone peaks (mV) | 602 | 807 | 398 | 754 | 345 |
 | Settled VDD current, clock static (mA) | 2.20 | 1.36 | 2.21 | 2.19 | 3.38 |
 | VDD current with EN low, clock static (µA) | 0.09 | 0.01 | 0.33 | 0.08 | 17.3 |
+| Input impedance at 433.92 MHz (ohm) | 94 − j172 | 73 − j184 | 81 − j177 | 112 − j160 | 111 − j167 |
+| Input return loss against 50 ohm at 433.92 MHz (dB) | 2.04 | 1.53 | 1.75 | 2.45 | 2.30 |
 
 The identical-path image rejection at the fast corners is the solver's floor at reltol = 1e-3. At fast_cold the
 same bench read 74.4 dB at reltol = 1e-4 (design notes, Image rejection of identical paths at the fast corners).
@@ -103,19 +108,21 @@ The saturation margin is V_G + |V_th| - V_D, the smallest of the four input devi
 The power at fast_hot is above 8 mW, and the specification gives its power limit at tt only. The crossings of the
 specification's ranges and a mismatch run at fast_hot are recorded in the crossing notes, on the schematic core.
 
-The CI run took 13 min 56 s on 8 cores. The two configurations run side by side:
+The CI run took 19 min 8 s on 8 cores. The two configurations run side by side:
 
 | Part | Wall time |
 |---|---|
-| netlists, layout and extraction (`make netlists layout extracted`) | 8 s |
-| tests (`make test`) | 7 s |
-| signoff/mixer.toml with 6 cores: rows, the model bench at 5 corners and 20 samples included | 711 s |
-| signoff/mixer.toml: planted faults | 105 s |
-| signoff/mixer.toml in all | 817 s |
-| signoff/switch_core.toml with 2 cores, alongside: DRC, LVS, extraction, LEF, bandwidth row, layout fault | 81 s |
+| netlists, layout and extraction (`make netlists layout extracted`) | 11 s |
+| tests (`make test`) | 15 s |
+| signoff/mixer.toml with 6 cores: rows, the model bench at 5 corners and 20 samples, the LO leakage bench at 5 corners and 6 samples | 1005 s |
+| signoff/mixer.toml: planted faults | 110 s |
+| signoff/mixer.toml in all | 1116 s |
+| signoff/switch_core.toml with 2 cores, alongside: DRC, LVS, extraction, LEF, bandwidth row, layout fault | 103 s |
 
-Each tone and response transient took 82 s to 100 s of ngspice analysis time on one thread, each two-tone
-transient, at reltol = 1e-4, 144 s to 211 s, and the model bench about 25 s a corner.
+Each tone transient took 98 s to 139 s of ngspice analysis time on one thread, each two-tone transient, at
+reltol = 1e-4, 180 s to 252 s, and each LO leakage transient 62 s to 91 s. The front-end figures (input impedance,
+LO leakage, compression, blocking, IIP2, supply rejection, clock duty range and harmonic response) are in the
+datasheet.
 
 ## Ports
 

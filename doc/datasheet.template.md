@@ -192,8 +192,8 @@ running. With EN low the mixer draws at most {{idle_max}} µA with the clock sta
 **Output loading.** The outputs are the drains of the buffer pair across res_high_po loads of about 0.7 kΩ, so the
 next stage must present a high impedance. The gain and bandwidth are given with 1 pF on each pin.
 
-**Receiver budget.** The figures below are referred to the available power of a 50 Ω source. The worst case is the
-lowest figure over the five corners, and for IIP2 over 20 mismatch samples at tt.
+**Receiver budget.** The figures below are referred to the available power of a 50 Ω source. The worst case is that
+of the five corners, and for IIP2 and image rejection that of 20 mismatch samples at tt.
 
 | Figure | tt | Worst case | Unit |
 |---|---|---|---|

@@ -317,7 +317,11 @@ defaults. IIP2 uses two tones at −30 dBm, as the two-tone bench does, and relt
 fitted together with the LO harmonics on the outputs, because 1.1 mV of LO ripple on differential I would otherwise
 leak into a bin 80 dB to 90 dB under the tones. The supply rejection applies its five ripple tones at once, 10 mV
 each with Schroeder phases, and reads each one's spur on the worse of I and Q. The sweeps with mismatch also run
-identical paths, whose figure is the method's floor.
+identical paths, whose figure is the method's floor. `signoff sim` refuses a parameter that it can't find used in
+a deck's expressions, and it read `pow(10, pin_dbm/10)` as no use of pin_dbm until the space was taken out, so the
+harness writes `pow(10,pin_dbm/10)`. A sweep forced to fast_hot also judges the power row there (9.2 mW against
+its 8 mW at tt) and exits 1, so a run counts as made when every one of its folders holds the figures that it
+printed.
 
 **Datasheet.** doc/datasheet.md is written by `make datasheet` (doc/plots/datasheet.py) from doc/datasheet.template.md,
 the run folders of the last `signoff run signoff/mixer.toml`, the switch core's abstract and report, and the

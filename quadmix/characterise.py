@@ -190,17 +190,8 @@ def summarise(rows):
             note = (note + "; " if note else "") + "a run of this sweep failed, see the run record"
         out.append((sweep, corner, figure, "" if value is None else f"{value:.4g}", unit, note))
 
-    def series(sweep, corner, key, figure):
-        points = []
-        for (name, where, label, sample), values in runs.items():
-            point = _point(label)
-            if name == sweep and where == corner and sample == 0 and figure in values and key in point:
-                points.append((point[key], values[figure]))
-        points.sort()
-        return [a for a, _ in points], [b for _, b in points]
-
     for corner in _corners(runs, "compression"):
-        levels, gains = series("compression", corner, "pin_dbm", "gain_db")
+        levels, gains = series(runs, "compression", corner, "pin_dbm", "gain_db")
         if levels:
             add("compression", corner, "small_signal_gain_db", gains[0], "dB", f"at {levels[0]:g} dBm")
             point = crossing(levels, list(np.array(gains) - gains[0] + 1), 0.0)
@@ -208,7 +199,7 @@ def summarise(rows):
                 "" if point is not None else f"under 1 dB of compression up to {levels[-1]:g} dBm")
 
     for offset in ("20", "80"):
-        levels, gains = _blocker_series(runs, offset)
+        levels, gains = series(runs, "blocker", "tt", "pblk_dbm", "gain_db", {"fblk": float(offset) * 1e6})
         if levels:
             point = crossing(levels, list(np.array(gains) - gains[0] + 1), 0.0)
             add("blocker", "tt", f"desense_1db_{offset}mhz_dbm", point, "dBm",
@@ -233,7 +224,7 @@ def summarise(rows):
                     add(sweep, "tt", f"worst_offset_{output}_mv", max(values), "mV", f"largest magnitude of {len(values)} samples")
 
     for corner in _corners(runs, "duty"):
-        duties, rejections = series("duty", corner, "duty", "irr_db")
+        duties, rejections = series(runs, "duty", corner, "duty", "irr_db")
         for limit in (30, 40):
             low, high = span(duties, rejections, limit)
             add("duty", corner, f"duty_min_{limit}db_pct", None if low is None else low * 100, "%",
@@ -242,7 +233,7 @@ def summarise(rows):
                 "" if high is not None else f"image rejection at least {limit} dB up to {max(duties) * 100:g}%")
 
     for corner in _corners(runs, "harmonic"):
-        frequencies, gains = series("harmonic", corner, "frf", "gain_db")
+        frequencies, gains = series(runs, "harmonic", corner, "frf", "gain_db")
         by_order = {n: g for f, g in zip(frequencies, gains) for n, tone in HARMONIC_TONES.items() if abs(f - tone) < 1}
         if 1 in by_order:
             for n in (3, 5):
@@ -252,7 +243,7 @@ def summarise(rows):
                         "gain at LO + 2 MHz over the gain at the harmonic")
 
     for corner in _corners(runs, "multitone"):
-        levels, bandwidths = series("multitone", corner, "pin_dbm", "f3db_mhz")
+        levels, bandwidths = series(runs, "multitone", corner, "pin_dbm", "f3db_mhz")
         if len(levels) == 2:
             add("multitone", corner, "f3db_change_mhz", bandwidths[1] - bandwidths[0], "MHz",
                 f"bandwidth at {levels[1]:g} dBm a tone less at {levels[0]:g} dBm")
@@ -271,7 +262,20 @@ def summarise(rows):
     return out
 
 
-def _point(label):
+def series(runs, sweep, corner, key, figure, fixed=None):
+    """Sorted (point[key], figure) of the identical-path runs of a sweep at one corner whose points hold fixed."""
+    points = []
+    for (name, where, label, sample), values in runs.items():
+        point = point_of(label)
+        if (name == sweep and where == corner and sample == 0 and figure in values and key in point
+                and all(point.get(k) == v for k, v in (fixed or {}).items())):
+            points.append((point[key], values[figure]))
+    points.sort()
+    return [a for a, _ in points], [b for _, b in points]
+
+
+def point_of(label):
+    """The point of a sweep back from its label, {} for the nominal one."""
     if label == "nominal":
         return {}
     words = label.split("_")
@@ -289,16 +293,6 @@ def _point(label):
 
 def _corners(runs, sweep):
     return [corner for corner in CORNERS if any(s == sweep and c == corner for s, c, _, _ in runs)]
-
-
-def _blocker_series(runs, offset):
-    points = []
-    for (name, _, label, sample), values in runs.items():
-        point = _point(label)
-        if name == "blocker" and sample == 0 and point.get("fblk") == float(offset) * 1e6:
-            points.append((point["pblk_dbm"], values["gain_db"]))
-    points.sort()
-    return [a for a, _ in points], [b for _, b in points]
 
 
 def _unit(figure):

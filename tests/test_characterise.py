@@ -26,8 +26,8 @@ def test_span_around_the_peak():
 def test_labels_read_back():
     sweep = characterise.Sweep("blocker", "blocker", ["tt"])
     point = {"fblk": 80e6, "pblk_dbm": -10}
-    assert characterise._point(sweep.label(point)) == point
-    assert characterise._point(sweep.label({})) == {}
+    assert characterise.point_of(sweep.label(point)) == point
+    assert characterise.point_of(sweep.label({})) == {}
 
 
 def test_compression_point_one_db_down():

@@ -22,6 +22,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from quadmix.characterise import CharacteriseError, point_of, printed, read_csv  # noqa: E402
 from quadmix.raw import read  # noqa: E402
 from quadmix.spectrum import amplitude, clip  # noqa: E402
 
@@ -52,12 +53,6 @@ class Run:
             for row in csv.DictReader(handle):
                 self.rows.setdefault(row["row"], {})[row["where"]] = float(row["value"])
 
-    def row(self, name, where):
-        try:
-            return self.rows[name][where]
-        except KeyError:
-            raise DataError(f"row {name} has no value at {where}") from None
-
     def samples(self, name):
         found = {int(where.split()[-1]): value for where, value in self.rows.get(name, {}).items() if "sample" in where}
         if not found:
@@ -68,8 +63,7 @@ class Run:
         for log in ("post.log", "command.log"):
             path = self.spec / bench / folder / log
             if path.is_file():
-                found = dict(re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.MULTILINE))
-                return {name: float(value) for name, value in found.items()}
+                return printed(path)
         raise DataError(f"{self.spec / bench / folder} has no post or command log")
 
     def figure(self, bench, folder, name):
@@ -98,37 +92,33 @@ class Records:
     def _read(path):
         if not path.is_file():
             raise DataError(f"{path} is missing: run `make characterise` first")
-        with open(path, newline="") as handle:
-            return list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        return read_csv(path)
 
-    def value(self, sweep, corner, figure):
+    def _summary_row(self, sweep, corner, figure):
         for row in self.summary:
             if (row["sweep"], row["corner"], row["figure"]) == (sweep, corner, figure):
-                if row["value"] == "":
-                    raise DataError(f"characterisation {sweep} {corner} {figure} has no value: {row['note']}")
-                return float(row["value"])
+                return row
         raise DataError(f"characterisation summary has no {sweep} {corner} {figure}")
+
+    def value(self, sweep, corner, figure):
+        row = self._summary_row(sweep, corner, figure)
+        if row["value"] == "":
+            raise DataError(f"characterisation {sweep} {corner} {figure} has no value: {row['note']}")
+        return float(row["value"])
 
     def optional(self, sweep, corner, figure):
         """A summary figure that may be empty, as an edge that lies beyond the sweep is; None then."""
-        for row in self.summary:
-            if (row["sweep"], row["corner"], row["figure"]) == (sweep, corner, figure):
-                return None if row["value"] == "" else float(row["value"])
-        raise DataError(f"characterisation summary has no {sweep} {corner} {figure}")
+        row = self._summary_row(sweep, corner, figure)
+        return None if row["value"] == "" else float(row["value"])
 
-    def note(self, sweep, corner, figure):
-        for row in self.summary:
-            if (row["sweep"], row["corner"], row["figure"]) == (sweep, corner, figure):
-                return row["note"]
-        raise DataError(f"characterisation summary has no {sweep} {corner} {figure}")
-
-    def series(self, sweep, corner, key, figure, sample="0"):
-        """(point value, figure) pairs of a sweep's runs at one corner, sorted by the point."""
+    def series(self, sweep, corner, key, figure, fixed=None):
+        """(point[key], figure) of a sweep's identical-path runs at one corner whose points hold fixed, sorted."""
         points = []
         for row in self.runs:
-            if row["sweep"] == sweep and row["corner"] == corner and row["figure"] == figure and row["sample"] == sample:
-                match = re.search(rf"(?:^|_){re.escape(key)}_([-+0-9.e]+)(?:_|$)", row["point"])
-                points.append((float(match[1]) if match else math.nan, float(row["value"])))
+            point = point_of(row["point"])
+            if ((row["sweep"], row["corner"], row["figure"], row["sample"]) == (sweep, corner, figure, "0")
+                    and key in point and all(point.get(k) == v for k, v in (fixed or {}).items())):
+                points.append((point[key], float(row["value"])))
         return sorted(points)
 
     def figures(self, sweep, corner, point="nominal", sample="0"):
@@ -160,13 +150,6 @@ def core_size(lef):
 
 
 # ---------------------------------------------------------------- formatting
-
-def number(value, digits=3):
-    if value is None or (isinstance(value, float) and math.isnan(value)):
-        return ""
-    text = f"{value:.{digits}g}"
-    return text.replace("-", "−") if text.startswith("-") else text
-
 
 def fixed(value, places=1):
     text = f"{value:.{places}f}"
@@ -420,10 +403,8 @@ def plot_characterisation(records):
     axes[0].set_xlabel("input, available power (dBm)")
     axes[0].set_ylabel("conversion gain (dB)")
     for offset, style in ((20e6, "k-o"), (80e6, "k--s")):
-        points = [(float(re.search(r"pblk_dbm_([-0-9.e+]+)", row["point"])[1]), float(row["value"]))
-                  for row in records.runs if row["sweep"] == "blocker" and row["figure"] == "gain_db"
-                  and f"fblk_{offset:g}_" in row["point"]]
-        axes[1].plot(*zip(*sorted(points)), style, ms=3, lw=1, label=f"LO + {offset / 1e6:g} MHz")
+        points = records.series("blocker", "tt", "pblk_dbm", "gain_db", {"fblk": offset})
+        axes[1].plot(*zip(*points), style, ms=3, lw=1, label=f"LO + {offset / 1e6:g} MHz")
     axes[1].set_xlabel("blocker, available power (dBm)")
     axes[1].set_ylabel("gain of the wanted tone (dB)")
     axes[2].axhline(30, color="r", lw=1)
@@ -523,7 +504,7 @@ def main(argv=None):
         note = ("<!-- written by `make datasheet` (doc/plots/datasheet.py) from doc/datasheet.template.md, "
                 "the last signoff run and doc/records; edit the template -->\n")
         text = note + fill(Path(args.template).read_text(), values)
-    except (DataError, OSError, ValueError) as error:
+    except (DataError, CharacteriseError, OSError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(text)

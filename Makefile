@@ -20,14 +20,24 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 
-# the switch core's layout, with each path's centroid and edge count; magic goes on after a
-# Tcl error or a contact that does not fit, so its log is read too
+# the drawn cells: the switch core, with each path's centroid and edge count, and the LO chain's three cells, each
+# in its own folder; magic goes on after a Tcl error or a contact that does not fit, so its log is read too
+LO_LAYOUTS := divider phase_gen lo_driver
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
 layout:
 	@mkdir -p build
 	rm -f build/switch_core.gds build/switch_core.lef
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/switch_core.tcl </dev/null 2>&1 | tee build/switch_core.layout.log | grep '^path '
+	$(MAGIC) layout/switch_core.tcl </dev/null 2>&1 | tee build/switch_core.layout.log | grep '^path '
 	! grep -q 'Error\|problems occurred' build/switch_core.layout.log
 	test -s build/switch_core.gds && test -s build/switch_core.lef
+	for cell in $(LO_LAYOUTS); do \
+	    rm -rf build/$$cell && \
+	    $(MAGIC) layout/$$cell.tcl </dev/null > build/$$cell.layout.log 2>&1 && \
+	    ! grep -q 'Error\|problems occurred' build/$$cell.layout.log && \
+	    test -s build/$$cell/$$cell.gds && test -s build/$$cell/$$cell.lef || \
+	    { echo "layout of $$cell failed, see build/$$cell.layout.log" >&2; exit 1; }; \
+	done
 
 # Magic's flat extraction of the core, matched against the schematic, with each transistor's fingers joined
 extracted: netlists layout
@@ -39,7 +49,7 @@ test:
 
 signoff: netlists layout extracted
 	signoff run signoff/mixer.toml
-	signoff run signoff/switch_core.toml
+	for name in switch_core $(LO_LAYOUTS); do signoff run signoff/$$name.toml || exit 1; done
 
 # crossings of the specification's ranges and the fast_hot mismatch run, outside CI
 crossings: netlists

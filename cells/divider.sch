@@ -19,7 +19,6 @@ T {reset pulls both sides, so the keeper
 never decides the reset state} 1580 -640 0 0 0.2 0.2 {}
 T {dummies balance the reset load} 1900 -640 0 0 0.2 0.2 {}
 T {slave latch, open on CK_N} 2260 -940 0 0 0.3 0.3 {}
-T {route to phase_gen} 4020 -750 0 0 0.2 0.2 {}
 N 0 -880 3600 -880 {lab=VDD}
 N 0 80 3760 80 {lab=VSS}
 N 0 -400 140 -400 {lab=EN}
@@ -192,20 +191,12 @@ N 3600 -440 3920 -440 {lab=Q}
 N 3920 -440 3920 -480 {lab=Q}
 N 3920 -480 4160 -480 {lab=Q}
 N 4160 -480 4320 -480 {lab=Q}
-N 4160 -480 4160 -450 {lab=Q}
 N 3760 -360 4240 -360 {lab=QB}
 N 4240 -360 4320 -360 {lab=QB}
-N 4240 -360 4240 -330 {lab=QB}
 N 3960 -720 4000 -720 {lab=I}
 N 4000 -720 4320 -720 {lab=I}
-N 4000 -720 4000 -690 {lab=I}
 N 3960 -600 4080 -600 {lab=IB}
 N 4080 -600 4320 -600 {lab=IB}
-N 4080 -600 4080 -570 {lab=IB}
-N 3980 -630 4000 -630 {lab=VSS}
-N 4060 -510 4080 -510 {lab=VSS}
-N 4140 -390 4160 -390 {lab=VSS}
-N 4220 -270 4240 -270 {lab=VSS}
 C {ipin.sym} 0 -700 0 0 {name=p1 lab=CK_P}
 C {ipin.sym} 0 -640 0 0 {name=p2 lab=CK_N}
 C {ipin.sym} 0 -400 0 0 {name=p3 lab=EN}
@@ -280,10 +271,6 @@ C {lab_pin.sym} 3680 -500 0 1 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3840 -300 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3960 -720 0 0 {name=l64 sig_type=std_logic lab=I}
 C {lab_pin.sym} 3960 -600 0 0 {name=l65 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 3980 -630 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4060 -510 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4140 -390 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4220 -270 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -500 0 0 {name=MPE
 W=2
 L=0.15
@@ -760,7 +747,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 4000 -660 0 0 {name=Cwire_i value=10f}
-C {capa.sym} 4080 -540 0 0 {name=Cwire_ib value=10f}
-C {capa.sym} 4160 -420 0 0 {name=Cwire_q value=10f}
-C {capa.sym} 4240 -300 0 0 {name=Cwire_qb value=10f}

@@ -128,7 +128,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 1260 -100 0 0 {name=Cwire_p0 value=20f}
 C {lab_pin.sym} 680 -540 0 0 {name=l2 lab=ENB}
 C {lab_pin.sym} 680 -440 0 0 {name=l3 lab=Q}
 C {lab_pin.sym} 680 -340 0 0 {name=l4 lab=IB}
@@ -222,7 +221,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 1980 -100 0 0 {name=Cwire_p1 value=20f}
 C {lab_pin.sym} 1400 -540 0 0 {name=l11 lab=ENB}
 C {lab_pin.sym} 1400 -440 0 0 {name=l12 lab=IB}
 C {lab_pin.sym} 1400 -340 0 0 {name=l13 lab=QB}
@@ -316,7 +314,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 2700 -100 0 0 {name=Cwire_p2 value=20f}
 C {lab_pin.sym} 2120 -540 0 0 {name=l20 lab=ENB}
 C {lab_pin.sym} 2120 -440 0 0 {name=l21 lab=QB}
 C {lab_pin.sym} 2120 -340 0 0 {name=l22 lab=I}
@@ -410,7 +407,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 3420 -100 0 0 {name=Cwire_p3 value=20f}
 C {lab_pin.sym} 2840 -540 0 0 {name=l29 lab=ENB}
 C {lab_pin.sym} 2840 -440 0 0 {name=l30 lab=I}
 C {lab_pin.sym} 2840 -340 0 0 {name=l31 lab=Q}
@@ -421,7 +417,7 @@ C {lab_pin.sym} 3040 -100 0 0 {name=l35 lab=I}
 C {lab_pin.sym} 3240 -100 0 0 {name=l36 lab=ENB}
 C {lab_pin.sym} 3480 -200 0 1 {name=l37 lab=P3}
 N 140 -640 2980 -640 {lab=VDD}
-N 140 0 3420 0 {lab=VSS}
+N 140 0 3380 0 {lab=VSS}
 N 140 -220 240 -220 {lab=EN}
 N 240 -340 280 -340 {lab=EN}
 N 240 -340 240 -220 {lab=EN}
@@ -455,11 +451,9 @@ N 1120 -200 1260 -200 {lab=P0}
 N 1260 -200 1320 -200 {lab=P0}
 N 920 -200 920 -130 {lab=P0}
 N 1120 -200 1120 -130 {lab=P0}
-N 1260 -200 1260 -130 {lab=P0}
 N 720 -70 720 0 {lab=VSS}
 N 920 -70 920 0 {lab=VSS}
 N 1120 -70 1120 0 {lab=VSS}
-N 1260 -70 1260 0 {lab=VSS}
 N 720 -100 820 -100 {lab=VSS}
 N 820 -100 820 0 {lab=VSS}
 N 920 -100 1020 -100 {lab=VSS}
@@ -485,11 +479,9 @@ N 1840 -200 1980 -200 {lab=P1}
 N 1980 -200 2040 -200 {lab=P1}
 N 1640 -200 1640 -130 {lab=P1}
 N 1840 -200 1840 -130 {lab=P1}
-N 1980 -200 1980 -130 {lab=P1}
 N 1440 -70 1440 0 {lab=VSS}
 N 1640 -70 1640 0 {lab=VSS}
 N 1840 -70 1840 0 {lab=VSS}
-N 1980 -70 1980 0 {lab=VSS}
 N 1440 -100 1540 -100 {lab=VSS}
 N 1540 -100 1540 0 {lab=VSS}
 N 1640 -100 1740 -100 {lab=VSS}
@@ -515,11 +507,9 @@ N 2560 -200 2700 -200 {lab=P2}
 N 2700 -200 2760 -200 {lab=P2}
 N 2360 -200 2360 -130 {lab=P2}
 N 2560 -200 2560 -130 {lab=P2}
-N 2700 -200 2700 -130 {lab=P2}
 N 2160 -70 2160 0 {lab=VSS}
 N 2360 -70 2360 0 {lab=VSS}
 N 2560 -70 2560 0 {lab=VSS}
-N 2700 -70 2700 0 {lab=VSS}
 N 2160 -100 2260 -100 {lab=VSS}
 N 2260 -100 2260 0 {lab=VSS}
 N 2360 -100 2460 -100 {lab=VSS}
@@ -545,11 +535,9 @@ N 3280 -200 3420 -200 {lab=P3}
 N 3420 -200 3480 -200 {lab=P3}
 N 3080 -200 3080 -130 {lab=P3}
 N 3280 -200 3280 -130 {lab=P3}
-N 3420 -200 3420 -130 {lab=P3}
 N 2880 -70 2880 0 {lab=VSS}
 N 3080 -70 3080 0 {lab=VSS}
 N 3280 -70 3280 0 {lab=VSS}
-N 3420 -70 3420 0 {lab=VSS}
 N 2880 -100 2980 -100 {lab=VSS}
 N 2980 -100 2980 0 {lab=VSS}
 N 3080 -100 3180 -100 {lab=VSS}
@@ -561,4 +549,3 @@ T {pmos stack from VDD: ENB, the ending input, then the starting input next to t
 T {static, drives the eight ENB gates} 440 -330 0 0 0.2 0.2 {}
 T {6u series pmos: wide so the rise tracks the nmos fall over corners} 840 -570 0 0 0.2 0.2 {}
 T {parallel nmos 2u, fast fall, twice the first cut for matching} 940 -260 0 0 0.2 0.2 {}
-T {route to lo_driver} 1280 -50 0 0 0.2 0.2 {}

@@ -291,7 +291,7 @@ pin VSS m3 [expr {$xv-1.5}] [expr {$yn-2.2}] [expr {$xv+1.5}] [expr {$yn+2.2}] 1
 # save; the abstract hides everything but the pins
 select top cell
 save switch_core
-writeall force switch_core
+writeall force
 gds write switch_core
 lef write switch_core -hide
 quit -noprompt

@@ -1,5 +1,7 @@
 import numpy as np
 
+from .edges import crossings
+
 from .spectrum import (MeasureError, amplitude, clip, coefficient, fit_phasors, fit_tones, mean, on_bin, time_above,
                        time_both_above)
 
@@ -62,10 +64,22 @@ def tone(raw, lo, rf, window, gates=None, vtn=0.3, vdd=None):
         periods = span * lo
         overlaps = [time_both_above(gate_time, phases[k], phases[(k + 1) % 4], vtn) for k in range(4)]
         figures["overlap_ps"] = max(overlaps) / periods * 1e12
+        figures["gap_ps"] = min(gate_gap(gate_time, phases[k], phases[(k + 1) % 4], vtn) for k in range(4)) * 1e12
         for k, phase in enumerate(phases):
             figures[f"phase{k}_width_ps"] = time_above(gate_time, phase, vdd / 2) / periods * 1e12
             figures[f"phase{k}_duty"] = time_above(gate_time, phase, vtn) / span
     return figures
+
+
+def gate_gap(time, gate, following, vtn):
+    """Smallest time from the gate's fall through vtn to the following gate's rise through it, negative where the
+    two conduct together."""
+    falls = crossings(time, gate, vtn, False)
+    rises = crossings(time, following, vtn, True)
+    if not len(falls) or not len(rises):
+        raise MeasureError("a switch gate does not cross the threshold in the window")
+    nearest = falls[np.argmin(np.abs(rises[:, None] - falls[None, :]), axis=1)]
+    return float(np.min(rises - nearest))
 
 
 def drift(time, x, frequency):

@@ -76,6 +76,7 @@ def _cells(nets):
         "* the LO chain, held in reset unless the deck runs it",
         f"xdiv {n['ckp']} {n['ckn']} {n['en_lo']} lo_i lo_ib lo_q lo_qb vdd 0 divider",
         f"xphase lo_i lo_ib lo_q lo_qb {n['en_lo']} p0 p1 p2 p3 vdd 0 phase_gen",
+        "xloroutes lo_i lo_ib lo_q lo_qb p0 p1 p2 p3 0 lo_routes",
     ]
     lines += [f"xdrv{k} p{k} d{k} vdd 0 lo_driver" for k in range(4)]
     lines += [

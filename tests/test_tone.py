@@ -170,6 +170,7 @@ def test_gate_overlap_and_width(gate_raw, figures, overlaps_ps, worst):
     assert np.argmax(overlaps) == worst
     assert overlaps[worst] == pytest.approx(overlaps_ps[worst], abs=0.1)
     assert result["overlap_ps"] == pytest.approx(overlaps[worst], abs=0.01)
+    assert result["gap_ps"] == pytest.approx(-overlaps_ps[worst], abs=0.1)
 
     for k in range(4):
         high = intervals(rises[k], falls[k], VDD / 2, count)
@@ -177,6 +178,13 @@ def test_gate_overlap_and_width(gate_raw, figures, overlaps_ps, worst):
         assert result[f"phase{k}_duty"] == pytest.approx(overlap_time(above_vtn[k], above_vtn[k]) / span, abs=1e-6)
     expected = overlaps_ps[0] - overlaps_ps[2] + 12
     assert result["phase0_width_ps"] - result["phase2_width_ps"] == pytest.approx(expected, abs=0.1)
+
+
+def test_gate_gap(gate_raw, figures):
+    rises, falls = gate_edges([-20, -12, -30, -15], [0, 0, 0, 0])
+    result = figures("tone", "--raw", gate_raw(rises, falls), "--gates", "xcore.g0,xcore.g1,xcore.g2,xcore.g3")
+    assert result["overlap_ps"] == 0
+    assert result["gap_ps"] == pytest.approx(12, abs=0.1)
 
 
 def test_gate_list_needs_four(tone_raw, failure):

@@ -177,16 +177,16 @@ def electrical(run, records):
 
     gains = run.corners("tone", "gain_db")
     corners_row("Conversion gain, source open-circuit voltage to differential I", "RF 433.92 MHz, −40 dBm", gains,
-                "dB", "S, X", 2)
-    rows.append(["Gain spread over the five corners", "", "", "", fixed(max(gains) - min(gains), 2), "dB", "S, X"])
+                "dB", "S, X, L", 2)
+    rows.append(["Gain spread over the five corners", "", "", "", fixed(max(gains) - min(gains), 2), "dB", "S, X, L"])
     corners_row("IF bandwidth, −3 dB, differential I", "twelve tones at LO + 1 MHz to 12 MHz",
-                run.corners("response", "f3db_mhz"), "MHz", "S, X", 2)
+                run.corners("response", "f3db_mhz"), "MHz", "S, X, L", 2)
 
     irr = run.samples("image_rejection")
     rows.append(["Image rejection, I + jQ, untrimmed", "20 mismatch samples at tt", fixed(min(irr.values())),
-                 fixed(float(np.median(list(irr.values())))), fixed(max(irr.values())), "dB", "S, X"])
+                 fixed(float(np.median(list(irr.values())))), fixed(max(irr.values())), "dB", "S, X, L"])
     corners_row("In-band IIP3, available power", "LO + 2 MHz and LO + 3 MHz, −30 dBm each",
-                run.corners("twotone", "iip3_dbm"), "dBm", "S, X")
+                run.corners("twotone", "iip3_dbm"), "dBm", "S, X, L")
     p1db = [records.value("compression", corner, "input_p1db_dbm") for corner in ("tt", "slow_cold", "fast_hot")]
     corners_row("Input 1 dB compression point, available power", "LO + 2 MHz; tt, slow_cold, fast_hot", p1db, "dBm", "C, X")
     for offset in ("20", "80"):
@@ -199,22 +199,22 @@ def electrical(run, records):
         rows.append([f"Output DC offset, differential {output.upper()}, magnitude", "20 samples at tt", "", "",
                      fixed(records.value("iip2", "tt", f"worst_offset_{output}_mv"), 2), "mV", "C, X"])
     nf = run.corners("model", "nf_db")
-    corners_row("SSB noise figure", "2 MHz IF", nf, "dB", "S, M", 2)
+    corners_row("SSB noise figure", "2 MHz IF", nf, "dB", "S, M, L", 2)
     nf_low = [records.value("noise", corner, "nf_0p1mhz_db") for corner in CORNERS]
     corners_row("SSB noise figure", "0.1 MHz IF", nf_low, "dB", "C, M", 2)
     flicker = [records.value("noise", corner, "buf_i_flicker_corner_khz") for corner in CORNERS]
     corners_row("Flicker corner of the IF buffer's input noise", "", flicker, "kHz", "C, M", 0)
-    corners_row("Input impedance, real part", "433.92 MHz, −40 dBm", run.corners("tone", "zin_re_ohm"), "Ω", "S, X", 0)
-    corners_row("Input impedance, imaginary part", "433.92 MHz, −40 dBm", run.corners("tone", "zin_im_ohm"), "Ω", "S, X", 0)
-    corners_row("Input return loss against 50 Ω", "433.92 MHz", run.corners("tone", "return_loss_db"), "dB", "S, X", 2)
+    corners_row("Input impedance, real part", "433.92 MHz, −40 dBm", run.corners("tone", "zin_re_ohm"), "Ω", "S, X, L", 0)
+    corners_row("Input impedance, imaginary part", "433.92 MHz, −40 dBm", run.corners("tone", "zin_im_ohm"), "Ω", "S, X, L", 0)
+    corners_row("Input return loss against 50 Ω", "433.92 MHz", run.corners("tone", "return_loss_db"), "dB", "S, X, L", 2)
     psrr_worst = min(records.value("psrr", "tt", f"worst_psrr{k}_db") for k in range(1, 6))
     psrr_median = min(records.value("psrr", "tt", f"median_psrr{k}_db") for k in range(1, 6))
     rows.append(["Supply rejection, ripple on VDD to differential I or Q", "1 MHz to 5 MHz, 10 mV; 20 samples at tt",
                  fixed(psrr_worst), fixed(psrr_median), "", "dB", "C, X"])
-    corners_row("Power from VDD, LO and RF applied", "", run.corners("tone", "power_mw"), "mW", "S, X", 2)
-    corners_row("VDD current with EN low, clock static", "", run.corners("startup", "idle_ua"), "µA", "S, X", 2)
+    corners_row("Power from VDD, LO and RF applied", "", run.corners("tone", "power_mw"), "mW", "S, X, L", 2)
+    corners_row("VDD current with EN low, clock static", "", run.corners("startup", "idle_ua"), "µA", "S, X, L", 2)
     corners_row("Start-up, VDD current within 5% of its final value", "after VDD at 90% and after EN",
-                run.corners("startup", "settle_us"), "µs", "S, X", 2)
+                run.corners("startup", "settle_us"), "µs", "S, X, L", 2)
     return markdown_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source"], rows)
 
 

@@ -142,11 +142,12 @@ python3 -m pip install -r requirements.txt
 make && make test && make signoff
 ```
 
-`make` netlists the xschem leaf cells into build/, draws the switch core (`make layout`, build/switch_core.gds,
-.mag and .lef, with each path's centroid and edge count printed) and writes its extracted netlist (`make
-extracted`). `make test` runs the measurement tests (the test command that CI runs), and `make signoff` runs
-`signoff run` on both configurations in signoff/. `$PYTHON_EXE doc/plots/layout.py` draws the layout plot from the
-built GDS. `make crossings` runs the crossings of the specification's ranges and the fast_hot mismatch run on the
+`make` netlists the xschem leaf cells into build/, draws the switch core and the three cells of the LO chain
+(`make layout`: build/switch_core.gds, .mag and .lef, with each path's centroid and edge count printed, and
+build/divider/, build/phase_gen/ and build/lo_driver/) and writes the core's extracted netlist (`make extracted`).
+`make test` runs the measurement tests (the test command that CI runs), and `make signoff` runs `signoff run` on the
+five configurations in signoff/. `$PYTHON_EXE doc/plots/layout.py` and `$PYTHON_EXE doc/plots/lo_layout.py` draw the
+layout plots from the built GDS files. `make crossings` runs the crossings of the specification's ranges and the fast_hot mismatch run on the
 schematic core, outside CI, from benches/crossings.toml. One bench at one corner runs with
 `signoff sim signoff/mixer.toml tone --corner tt --samples 0`, and the model with `signoff sim
 signoff/mixer.toml model --corner tt --samples 0`. `python3 doc/plots/model.py --run NAME` draws the model plot from
@@ -168,10 +169,10 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | Folder | Content |
 |---|---|
 | cells/ | xschem schematics and symbols of the six leaf cells |
-| layout/ | the Magic script that draws the switch core, and the script that joins the fingers of its extraction |
+| layout/ | the Magic scripts that draw the switch core, the divider, the phase generator and the LO driver, and the script that joins the fingers of the core's extraction |
 | spice/ | mixer.spice, the top level |
 | benches/ | ngspice testbenches, one a bench, and the stimulus files that they share |
-| quadmix/ | raw-file reader, the FFT, response, two-tone, start-up, input impedance, LO leakage, blocker, IIP2 and supply rejection measurements, the model and its bench, the characterisation sweeps |
+| quadmix/ | raw-file reader, the FFT, response, two-tone, start-up, input impedance, LO leakage, blocker, IIP2 and supply rejection measurements, the edge timing of the LO cells, the model and its bench, the characterisation sweeps |
 | signoff/ | configurations, the copies of the locked limits, and the pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
 | doc/ | datasheet and its template, design review table, cell notes, design notes, model notes, waveform notes, plots and the scripts that draw them (doc/plots), characterisation records (doc/records) |

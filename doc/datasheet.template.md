@@ -9,8 +9,9 @@ constant-g_m cell built on their own load resistor, amplify I and Q by a resisto
 
 Figures marked S in the tables come from {{signoff_run}}. Figures marked C come from the {{characterisation_run}}
 (`make characterise`, records in doc/records), and M marks a model estimate from .noise. X means the figure was
-simulated with the switch core drawn and extracted and the other five cells as schematics. The ngspice runs use the
-kit's models at the five corners below.
+simulated with the switch core drawn and extracted, and L that the divider, phase generator and LO drivers were drawn
+and extracted as well. Without L they were schematics with estimated wire loads. The buffers and the bias cell are
+schematics in every run. The ngspice runs use the kit's models at the five corners below.
 
 ## Features
 
@@ -159,10 +160,16 @@ The IF bandwidth read with twelve tones at −50 dBm each differs from that at �
 The switch core (last driver inverters, switches, capacitor array and RF bleed resistor) is drawn in Magic and is
 {{core_width}} µm by {{core_height}} µm ({{core_area}} mm²). Each path's 66 pF is 36 units of 30 µm by 30 µm
 cap_mim_m3_1 in a 12 by 12 common-centroid array, with every path's centroid at the array's centre and 11 of its
-units on the edge. The four slices of last inverter and switch are identical and sit under the array. The divider,
-phase generator, LO drivers, buffers and bias cell are schematics with estimated wire loads.
+units on the edge. The four slices of last inverter and switch are identical and sit under the array.
 
 ![switch core layout](plots/switch_core_layout.png)
+
+The divider (34.0 µm by 45.0 µm), the phase generator (31.4 µm by 18.1 µm) and the LO driver (18.0 µm by 7.6 µm, one
+cell for all four phases) are drawn in Magic too. The two latches of the divider are mirror images, and the four NOR3
+gates of the phase generator are one drawing with equal wire from each divider output to its two gates. The buffers
+and the bias cell are schematics, and the routes between the cells are estimates.
+
+![LO chain layout](plots/lo_chain_layout.png)
 
 ## Application information
 
@@ -208,8 +215,9 @@ of the five corners, and for IIP2 and image rejection that of 20 mismatch sample
 
 The last signoff runs ended SIGNOFF {{verdict_mixer}} on the whole mixer and SIGNOFF {{verdict_core}} on the
 switch core alone. In the whole-mixer benches the switch core is Magic's extraction of the drawn layout
-(capacitance only, each transistor's fingers joined), and the divider, phase generator, LO drivers, buffers and bias
-cell are schematics with estimated wire loads. The noise figure and everything derived from the model are model
+(capacitance only, each transistor's fingers joined), the divider, phase generator and LO drivers are Magic's
+extractions of theirs (capacitance only), and the buffers and bias cell are schematics with estimated wire loads.
+The three LO cells are also signed off alone, each in its own configuration. The noise figure and everything derived from the model are model
 estimates from .noise, because ngspice has no periodic noise analysis. The characterisation ran {{failed_runs}}
-failed runs. Still open: the eight-path harmonic-rejection version. The drawing of the other five cells is later
-work.
+failed runs. Still open: the eight-path harmonic-rejection version. The drawing of the buffers, the bias cell and the
+top level is later work.

@@ -327,3 +327,17 @@ printed.
 the run folders of the last `signoff run signoff/mixer.toml`, the switch core's abstract and report, and the
 characterisation records. The run that made the signoff figures is named on the command line, and the records name
 their own commit. A figure that the template needs and no source gives stops the script.
+
+**Rows of the drawn LO cells.** Each drawn cell of the LO chain is judged alone on one figure that its function
+depends on, at every corner, on its extraction and with its next stage as the load. The divider_toggle bench steps the
+clock from 863.84 MHz to 3.5 times that in steps of a tenth, with each output loaded by the four NOR3 gates of the
+phase generator (enabled) and its 10 fF route, and the measurement (quadmix/edges.py) takes the highest clock below
+which every run gives full-swing I, IB, Q and QB at half the clock with Q a quarter of its period behind I. The limit,
+1.3 × 863.84 MHz, keeps the margin of the Architecture's divider budget with the clock's own 50 ps edges. The
+phase_delay bench drives phase_gen from ideal quadrature sources through 1 kohm, with edges centred on their instants,
+and loads each phase with a driver's first inverter and its 20 fF route. Its row holds the largest difference between
+the four phases' delays from the fall of their starting input to 2 ps, a fifth of the 9.6 ps of timing that the image
+rejection allocates to the worst mismatch sample. The driver_edge bench loads lo_driver with the 30 fF route, the
+core's 6 fF input wire and a copy of the last inverter driving a 48 µm switch gate, and holds the slower output edge
+(20% to 80%) to 150 ps, so that the last inverter's input reaches both rails within every 579 ps phase and its
+threshold offset turns into less than a picosecond of timing error.

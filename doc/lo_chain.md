@@ -27,7 +27,7 @@ Each latch is a differential clocked-inverter (C2MOS) stage. A shared NMOS tail 
 | MPM7, MNM7 (and S) | pfet / nfet | 2 / 1 and 1 / 1 | dummies, off, balance the reset load |
 | MPE, MNE | pfet / nfet | 2 / 1 each | EN inverter |
 
-The heads are wide because the pull-up is a three-high PMOS stack that must still switch quickly at 1.62 V. Their width brings the output rise within 10 ps to 75 ps of the fall (table below), and a slow rise would widen every phase. Each output carries a 10 fF estimate of the route to phase_gen (Cwire_i, Cwire_ib, Cwire_q, Cwire_qb) and drives exactly two NOR inputs plus the other latch's data pair. CK_P and CK_N each load the clock source with one 4 µm tail and one 16 µm head.
+The heads are wide because the pull-up is a three-high PMOS stack that must still switch quickly at 1.62 V. Their width brings the output rise within 10 ps to 75 ps of the fall (table below), and a slow rise would widen every phase. Each output drives exactly two NOR inputs plus the other latch's data pair. Its wiring inside the divider and inside phase_gen is drawn (see the layout notes), and the route between the two cells is a 10 fF estimate in spice/mixer.spice. CK_P and CK_N each load the clock source with one 4 µm tail and one 16 µm head.
 
 ## Phase generator
 
@@ -40,7 +40,7 @@ Each phase is a NOR3 of one I-side input, one Q-side input and ENB:
 | P2 | I, QB, ENB | I | QB |
 | P3 | I, Q, ENB | Q | I |
 
-A phase starts on the falling edge of its starting input. In every gate the PMOS stack is, from VDD, ENB, then the ending input, then the starting input next to the output, so every phase starts through the same stack position and the I-started and Q-started phases have the same delay. ENB never switches while the mixer runs, and its device at the supply end keeps the stack's internal nodes charged. The PMOS are 6 µm (2 fingers) each and the NMOS 2 µm, twice the first cut, because the NMOS that ends a phase gave the second largest share of the phase error under mismatch (see the design notes). A narrower stack made the rise far slower at slow_cold than at the fast corners, which spread the phase width over corners (see Design history). The EN inverter (MPE 2 µm, MNE 1 µm) drives the eight ENB gates. Each output carries a 20 fF estimate of the route to its driver (Cwire_p0 to Cwire_p3).
+A phase starts on the falling edge of its starting input. In every gate the PMOS stack is, from VDD, ENB, then the ending input, then the starting input next to the output, so every phase starts through the same stack position and the I-started and Q-started phases have the same delay. ENB never switches while the mixer runs, and its device at the supply end keeps the stack's internal nodes charged. The PMOS are 6 µm (2 fingers) each and the NMOS 2 µm, twice the first cut, because the NMOS that ends a phase gave the second largest share of the phase error under mismatch (see the design notes). A narrower stack made the rise far slower at slow_cold than at the fast corners, which spread the phase width over corners (see Design history). The EN inverter (MPE 2 µm, MNE 1 µm) drives the eight ENB gates. The route from each output to its driver is a 20 fF estimate in spice/mixer.spice.
 
 ## LO driver and last inverter
 

@@ -78,8 +78,15 @@ def gate_gap(time, gate, following, vtn):
     rises = crossings(time, following, vtn, True)
     if not len(falls) or not len(rises):
         raise MeasureError("a switch gate does not cross the threshold in the window")
-    nearest = falls[np.argmin(np.abs(rises[:, None] - falls[None, :]), axis=1)]
-    return float(np.min(rises - nearest))
+    # a rise is paired with a fall within half a period; the window cuts off the partner of the first or last edge
+    period = float(np.median(np.diff(falls))) if len(falls) > 1 else np.inf
+    distance = rises[:, None] - falls[None, :]
+    nearest = np.argmin(np.abs(distance), axis=1)
+    gaps = distance[np.arange(len(rises)), nearest]
+    gaps = gaps[np.abs(gaps) < period / 2]
+    if not len(gaps):
+        raise MeasureError("no gate fall lies within half a period of the following gate's rise")
+    return float(np.min(gaps))
 
 
 def drift(time, x, frequency):

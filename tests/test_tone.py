@@ -187,6 +187,13 @@ def test_gate_gap(gate_raw, figures):
     assert result["gap_ps"] == pytest.approx(12, abs=0.1)
 
 
+def test_gate_gap_at_the_window_edge(gate_raw, figures):
+    # the window opens between the fall of gate 0 and the rise of gate 1
+    rises, falls = gate_edges([-20, -12, -30, -15], [0, 0, 0, 0], first=WINDOW[0] * LO % 1 / LO - 0.25 / LO + 5e-12)
+    result = figures("tone", "--raw", gate_raw(rises, falls), "--gates", "xcore.g0,xcore.g1,xcore.g2,xcore.g3")
+    assert result["gap_ps"] == pytest.approx(12, abs=0.1)
+
+
 def test_gate_list_needs_four(tone_raw, failure):
     code, result, err = failure("tone", "--raw", tone_raw(gain=GAIN), "--gates", "ip,in,qp")
     assert code == 1 and not result and "four" in err

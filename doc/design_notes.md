@@ -164,6 +164,31 @@ The output nodes rest near 0.36 V, and a relative tolerance of 1e-3 leaves tens 
 them. The deck now runs at reltol = 1e-4, and the characterisation records its identical-path figure as the method's
 floor next to the mismatch samples.
 
+**Bandwidth margin taken by the extracted LO chain.** With the LO chain extracted, the conduction duty at slow_hot
+fell from 0.230 to 0.222 and the bandwidth there from 5.18 MHz to 5.006 MHz (local `signoff run` of
+signoff/mixer.toml on the working tree after commit 7e394c5), so the row is met by 6 kHz. The duty is 0.25 less the
+gap between adjacent gates at 0.3 V over the LO period. Scratch runs of the tone deck (60 ns, gates only) with one
+cell at a time put back to its schematic show where the gap grew:
+
+| Cell extracted | Duty at slow_hot | Gap at slow_hot (ps) | Gap at fast_hot (ps) |
+|---|---|---|---|
+| none (schematics) | 0.2301 | 46.0 | 3.8 |
+| all three | 0.2228 | 62.7 | 3.9 |
+| all but the divider | 0.2257 | 56.0 | 1.8 |
+| all but phase_gen | 0.2234 | 61.1 | 7.4 |
+| all but lo_driver | 0.2285 | 49.5 | -1.9 |
+
+The wiring of the driver's inner nodes and of the divider's outputs slows the turn-on path more than the turn-off
+path, and at slow_hot about 2.5 times as much as at fast_hot. The window cannot simply be widened again, because the
+gap at fast_hot is only 3.9 ps and adjacent gates must not both exceed 0.3 V. Every sizing of the LO path that was
+tried moves the two gaps in the same direction, the slow_hot gap 1.6 to 1.8 times as far as the fast_hot one, on the
+extracted chain: NOR PMOS 8 µm instead of 6 µm (−57 ps and −35 ps), driver stage 2 PMOS 2.0 µm instead of 1.6 µm
+(−36 ps and −21 ps), stage 1 PMOS 2.2 µm instead of 1.5 µm (+31 ps and +20 ps), stage 2 NMOS 3 µm instead of 2 µm
+(+23 ps and +14 ps) and stage 3 PMOS 14 µm instead of 10 µm (+50 ps and +28 ps). With the fast_hot gap kept above
+about 1.5 ps, no such change can take more than about 4 ps from the slow_hot gap, which is 0.04 MHz of bandwidth.
+The sizes therefore stay, the capacitors stay at 66 pF, and the row stands with this small margin. More bandwidth
+would need a lower switch resistance, which is a change of the drawn core.
+
 ## Decisions
 
 **Model parameters from the corner's own blocks.** The model bench simulates its blocks with the same header,
@@ -341,3 +366,8 @@ rejection allocates to the worst mismatch sample. The driver_edge bench loads lo
 core's 6 fF input wire and a copy of the last inverter driving a 48 µm switch gate, and holds the slower output edge
 (20% to 80%) to 150 ps, so that the last inverter's input reaches both rails within every 579 ps phase and its
 threshold offset turns into less than a picosecond of timing error.
+
+**Scratch runs of signoff's decks.** A deck that `signoff sim` wrote (run.sp with its cells.spice) gives the same
+figures when it is run again by hand only with `set ngbehavior=hsa` in a .spiceinit beside it, which signoff sets for
+its own runs. Without it the kit's models are read differently, and the duty at slow_hot read 0.2213 instead of
+0.2301 on the same netlist.

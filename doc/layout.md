@@ -116,7 +116,10 @@ gate line and one data gate line of the same shape, and each crosses the channel
 The channel holds, from the bottom, ENB, QB, Q, IB, I, EN, CK_P, CK_N and ENB, with a VSS shield between every pair of
 tracks, and every track runs the full width of the cell. Every output and both clocks therefore have exactly one
 signal track two places away on each side. The static EN and ENB tracks take the edges. CK_P and CK_N each reach one
-head and one tail by wires of the same shape.
+head and one tail by wires of the same shape. In each latch the head's and the tail's clock stubs on metal 3 change
+sides halfway up the channel, the tail's crossing the head's on a metal 4 bridge, so every output's data gate line
+runs beside both clocks for the same length. Each output couples 0.52 fF to 0.55 fF to each clock, equal for the
+two clocks within 0.012 fF. Because of the bridge the abstract carries a metal 4 obstruction over the divider.
 
 ### Phase generator
 
@@ -147,8 +150,8 @@ from each driver to the core. The extraction of the cells adds the following wir
 
 | Cell | Net | Extracted wiring capacitance | To VDD and VSS |
 |---|---|---|---|
-| divider | I, IB, Q, QB (outputs) | 21.49 fF to 21.57 fF | 14.2 fF to 14.9 fF |
-| divider | CK_P, CK_N | 16.69 fF, 16.70 fF | 10.6 fF each |
+| divider | I, IB, Q, QB (outputs) | 21.50 fF to 21.63 fF | 14.2 fF to 14.9 fF |
+| divider | CK_P, CK_N | 17.44 fF, 17.45 fF | 10.6 fF each |
 | divider | ENB (internal) | 31.0 fF | 22.1 fF |
 | phase_gen | I, IB, Q, QB (inputs) | 11.41 fF to 11.55 fF | 8.6 fF to 8.9 fF |
 | phase_gen | P0 to P3 (outputs) | 5.36 fF to 5.37 fF | 3.7 fF to 3.8 fF |
@@ -197,6 +200,16 @@ than the other outputs, and I, two tracks from CK_P, coupled 1.75 fF to it throu
 couples a wire to the nearest wire of every other net within several micrometres, past a shield in between. The
 tracks were reordered so that every output and both clocks have exactly one signal track two places away on each side,
 with the static EN and ENB at the edges. The outputs now agree within 0.4% and the clocks within 0.1%.
+
+**Outputs coupled to one clock.** In the first divider each clock stub ran beside one side of its latch, the head's
+beside the outer lines and the tail's beside the inner ones. Each output has one data gate line, in the other latch,
+and it lay beside one clock only, so I and Q coupled 0.75 fF to CK_N and 0.29 fF to CK_P, and IB and QB the other way
+round. The clocks switch with the outputs, so each output's rise and fall were pushed apart, and in the whole mixer at
+tt the gate pulse of P2, which starts on I falling and ends on QB rising, came out 4.6 ps wider than that of P3 (local
+`signoff run` of the mixer after commit 7e394c5). Setting each output's two clock couplings to their mean in the
+extracted netlist cut the spread of the four widths from 4.7 ps to 2.2 ps in a scratch run. The stubs now change
+sides halfway up the channel. Bridging the head's stub instead of the tail's left a 0.10 fF offset between I and Q,
+because the outer and inner lines then needed crossings about 1 µm apart.
 
 **Unequal phase generator inputs.** The first phase_gen ran each input bus 7.5 gate pitches long, centred on its port.
 The middle buses Q and QB passed more of the other inputs' taps, and the four inputs carried 8.76 fF to 9.11 fF (3.8%).

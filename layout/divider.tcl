@@ -1,52 +1,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/divider.tcl
 # writes build/divider/divider.mag (with its device cells), divider.gds and divider.lef
 
-file mkdir build/divider
-cd build/divider
-# start from an empty cell: load would otherwise read the last run's layout and paint over it
-file delete -force divider.mag divider.gds {*}[glob -nocomplain sky130_fd_pr__*.mag]
-drc off
-load divider -silent
-
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-# a contact with its two metals; the margins cover the enclosure that the drawn contact leaves out
-array set below {via1 m1 via2 m2}
-array set above {via1 m2 via2 m3}
-array set margin {via1 0.06 via2 0.03}
-proc via {cut x1 y1 x2 y2} {
-    global below above margin
-    set m $margin($cut)
-    rect $below($cut) [expr {$x1-$m}] [expr {$y1-$m}] [expr {$x2+$m}] [expr {$y2+$m}]
-    rect $above($cut) [expr {$x1-$m}] [expr {$y1-$m}] [expr {$x2+$m}] [expr {$y2+$m}]
-    rect $cut $x1 $y1 $x2 $y2
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
-
-proc device {gen args} {
-    box 0 0 0 0
-    magic::gencell sky130::$gen scratch {*}$args
-    select cell scratch
-    set def [instance list celldef scratch]
-    delete
-    return $def
-}
-
-proc place {def name x y {orient 0}} {
-    box [um $x] [um $y] [um $x] [um $y]
-    if {$orient == 0} { getcell $def child 0 0 } else { getcell $def $orient child 0 0 }
-    identify $name
-}
+source layout/cell.tcl
+begin divider
 
 # local frame: d is measured from the frame's origin along its direction (+1 right, -1 left)
 proc frame {origin direction} {
@@ -432,10 +388,4 @@ foreach net {I IB Q QB} index {4 5 6 7} {
 pin VDD m2 0 [expr {$height-0.8}] $width $height 8
 pin VSS m2 0 0 $width 0.8 9
 
-# save; the abstract hides everything but the pins
-select top cell
-save divider
-writeall force
-gds write divider
-lef write divider -hide
-quit -noprompt
+finish divider

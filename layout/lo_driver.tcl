@@ -1,22 +1,11 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_driver.tcl
 # writes build/lo_driver/lo_driver.mag (with its device cells), lo_driver.gds and lo_driver.lef
 
-file mkdir build/lo_driver
-cd build/lo_driver
-# start from an empty cell: load would otherwise read the last run's layout and paint over it
-file delete -force lo_driver.mag lo_driver.gds {*}[glob -nocomplain sky130_fd_pr__*.mag]
-drc off
-load lo_driver -silent
-
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source layout/cell.tcl
+begin lo_driver
 
 # a via1 with its two metals, 0.06 um of each around the cut
-proc via {x y} {
+proc via1 {x y} {
     rect m1 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
     rect m2 [expr {$x-0.19}] [expr {$y-0.19}] [expr {$x+0.19}] [expr {$y+0.19}]
     rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
@@ -27,27 +16,6 @@ proc strap {x y1 y2 half} {
     rect m1 [expr {$x-0.13}] [expr {$y1-0.03}] [expr {$x+0.13}] [expr {$y2+0.03}]
     rect m2 [expr {$x-$half}] [expr {$y1-0.03}] [expr {$x+$half}] [expr {$y2+0.03}]
     rect via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
-
-proc device {gen args} {
-    box 0 0 0 0
-    magic::gencell sky130::$gen scratch {*}$args
-    select cell scratch
-    set def [instance list celldef scratch]
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $def child 0 0
-    identify $name
 }
 
 # devices, w is one finger
@@ -114,7 +82,7 @@ rect poly [expr {$xb-0.315}] [expr {$yb+1.13}] [expr {$xb+0.405}] [expr {$yb+1.4
 rect m1 [expr {$xa-0.385}] [expr {$ya-2.935}] [expr {$xa+1.5}] [expr {$ya-2.705}]
 rect m1 [expr {$xa+1.2}] [expr {$ya-2.935}] [expr {$xa+1.5}] [expr {$yb+1.39}]
 rect m1 [expr {$xa+1.2}] [expr {$yb+1.16}] [expr {$xb+1.0}] [expr {$yb+1.39}]
-via [expr {$xb+1.0}] [expr {$yb+1.275}]
+via1 [expr {$xb+1.0}] [expr {$yb+1.275}]
 
 # the outer gate contacts are left unwired and are too small alone for the m1 minimum area
 rect m1 [expr {$xa-0.225}] [expr {$ya+2.705}] [expr {$xa+0.385}] [expr {$ya+2.935}]
@@ -145,10 +113,10 @@ foreach {xp yp pgate ptop xn yn ngate nstrip xnext bar net} [list \
     box [um [expr {$xp+0.02}]] [um [expr {$bar-0.19}]] [um [expr {$xp+0.42}]] [um [expr {$bar+0.19}]]
     label $net c m2
 }
-via [expr {$xd+1.0}] [expr {$yd+1.12}]
+via1 [expr {$xd+1.0}] [expr {$yd+1.12}]
 
 # A lands right of MN1 and runs down to the bottom edge
-via [expr {$xf+1.0}] [expr {$yf+1.37}]
+via1 [expr {$xf+1.0}] [expr {$yf+1.37}]
 rect m2 [expr {$xf+0.85}] 0 [expr {$xf+1.15}] [expr {$yf+1.37}]
 
 pin A m2 [expr {$xf+0.85}] 0 [expr {$xf+1.15}] 0.5 1
@@ -156,10 +124,4 @@ pin Y m2 [expr {$xa-0.3}] [expr {$height-0.5}] [expr {$xa+0.3}] $height 2
 pin VDD m1 0 [expr {$height-0.55}] $width $height 3
 pin VSS m1 0 0 $width 0.55 4
 
-# save; the abstract hides everything but the pins
-select top cell
-save lo_driver
-writeall force
-gds write lo_driver
-lef write lo_driver -hide
-quit -noprompt
+finish lo_driver

@@ -1,31 +1,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/phase_gen.tcl
 # writes build/phase_gen/phase_gen.mag (with its device cells), phase_gen.gds and phase_gen.lef
 
-file mkdir build/phase_gen
-cd build/phase_gen
-# start from an empty cell: load would otherwise read the last run's layout and paint over it
-file delete -force phase_gen.mag phase_gen.gds {*}[glob -nocomplain sky130_fd_pr__*.mag]
-drc off
-load phase_gen -silent
-
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# a contact with its two metals; the margins cover the enclosure that the drawn contact leaves out
-array set below {via1 m1 via2 m2}
-array set above {via1 m2 via2 m3}
-array set margin {via1 0.06 via2 0.03}
-proc via {cut x1 y1 x2 y2} {
-    global below above margin
-    set m $margin($cut)
-    rect $below($cut) [expr {$x1-$m}] [expr {$y1-$m}] [expr {$x2+$m}] [expr {$y2+$m}]
-    rect $above($cut) [expr {$x1-$m}] [expr {$y1-$m}] [expr {$x2+$m}] [expr {$y2+$m}]
-    rect $cut $x1 $y1 $x2 $y2
-}
+source layout/cell.tcl
+begin phase_gen
 
 proc via1 {x y} { via via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
 # via2 with 0.085 um of both metals on every side, so that it may end a line
@@ -45,27 +22,6 @@ proc tap {x y} {
 proc tie {x y} {
     rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
     tap $x $y
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
-
-proc device {gen args} {
-    box 0 0 0 0
-    magic::gencell sky130::$gen scratch {*}$args
-    select cell scratch
-    set def [instance list celldef scratch]
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $def child 0 0
-    identify $name
 }
 
 # devices, w is one finger
@@ -219,10 +175,4 @@ rect m2 $left [expr {$yp+0.76}] $right [expr {$yp+2.6}]
 pin VDD m2 $left [expr {$yp+0.76}] $right [expr {$yp+2.6}] 10
 pin VSS m2 $left [expr {$yn-0.8}] $right [expr {$yn-0.2}] 11
 
-# save; the abstract hides everything but the pins
-select top cell
-save phase_gen
-writeall force
-gds write phase_gen
-lef write phase_gen -hide
-quit -noprompt
+finish phase_gen

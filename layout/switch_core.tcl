@@ -1,52 +1,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_core.tcl
 # writes build/switch_core.mag (with its device cells) and build/switch_core.gds
 
-file mkdir build
-cd build
-# start from an empty cell: load would otherwise read the last run's layout and paint over it
-file delete -force switch_core.mag switch_core.gds {*}[glob -nocomplain sky130_fd_pr__*.mag]
-drc off
-load switch_core -silent
-
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# a contact with its two metals; the margins cover the enclosure that the drawn contact leaves out
-array set below {via1 m1 via2 m2 via3 m3 via4 m4}
-array set above {via1 m2 via2 m3 via3 m4 via4 m5}
-array set margin {via1 0.06 via2 0.03 via3 0.01 via4 0.13}
-proc via {cut x1 y1 x2 y2} {
-    global below above margin
-    set m $margin($cut)
-    rect $below($cut) [expr {$x1-$m}] [expr {$y1-$m}] [expr {$x2+$m}] [expr {$y2+$m}]
-    rect $above($cut) [expr {$x1-$m}] [expr {$y1-$m}] [expr {$x2+$m}] [expr {$y2+$m}]
-    rect $cut $x1 $y1 $x2 $y2
-}
-
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make $index
-}
-
-proc device {gen args} {
-    box 0 0 0 0
-    magic::gencell sky130::$gen scratch {*}$args
-    select cell scratch
-    set def [instance list celldef scratch]
-    delete
-    return $def
-}
-
-proc place {def name x y {orient 0}} {
-    box [um $x] [um $y] [um $x] [um $y]
-    if {$orient == 0} { getcell $def child 0 0 } else { getcell $def $orient child 0 0 }
-    identify $name
-}
+source layout/cell.tcl
+begin switch_core build
 
 # devices, w is one finger
 # switch 48/0.15: 16 ohm at tt, 26 ohm at slow_hot (model bench, extracted)
@@ -288,10 +244,4 @@ rect m3 [expr {$xrr+1}] [expr {$yn-2.2}] [expr {$xrr+4}] [expr {$arrayy1+1.0}]
 pin VDD m3 $xl [expr {$yp-2.2}] [expr {$xl+2}] [expr {$yp+2.2}] 10
 pin VSS m3 [expr {$xv-1.5}] [expr {$yn-2.2}] [expr {$xv+1.5}] [expr {$yn+2.2}] 11
 
-# save; the abstract hides everything but the pins
-select top cell
-save switch_core
-writeall force
-gds write switch_core
-lef write switch_core -hide
-quit -noprompt
+finish switch_core

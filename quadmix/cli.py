@@ -111,17 +111,22 @@ def figures(args):
     return results
 
 
-def main(argv=None):
-    args = _parser().parse_args(argv)
+def emit(label, compute):
+    """Print the figures that compute returns as "name = number", or the error on stderr; the exit code."""
     try:
         with np.errstate(all="ignore"):
-            results = figures(args)
+            results = compute()
         bad = [name for name, value in results.items() if not math.isfinite(value)]
         if bad:
             raise ValueError(f"non-finite figure: {', '.join(bad)}")
     except Exception as error:
-        print(f"quadmix {args.bench}: {error}".replace("\n", " "), file=sys.stderr)
+        print(f"{label}: {error}".replace("\n", " "), file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    return emit(f"quadmix {args.bench}", lambda: figures(args))

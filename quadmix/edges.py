@@ -15,21 +15,12 @@ import sys
 
 import numpy as np
 
+from .cli import emit
 from .raw import read
-from .spectrum import MeasureError
+from .spectrum import MeasureError, crossings
 
 LO_HZ = 431.92e6
 CLOCK_HZ = 2 * LO_HZ
-
-
-def crossings(time, x, level, rising):
-    """Times at which x crosses level upwards (rising) or downwards, by linear interpolation."""
-    above = x > level
-    steps = np.nonzero(above[1:] != above[:-1])[0]
-    steps = steps[above[steps + 1] == rising]
-    x0, x1 = x[steps], x[steps + 1]
-    t0, t1 = time[steps], time[steps + 1]
-    return t0 + (level - x0) * (t1 - t0) / (x1 - x0)
 
 
 def _vdd(raw):
@@ -218,19 +209,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
     parser.add_argument("--window", type=float, nargs=2, default=[10e-9, 40e-9], metavar=("T0", "T1"))
     args = parser.parse_args(argv)
-    try:
-        with np.errstate(all="ignore"):
-            results = figures(args)
-        bad = [name for name, value in results.items() if not math.isfinite(value)]
-        if bad:
-            raise ValueError(f"non-finite figure: {', '.join(bad)}")
-    except Exception as error:
-        print(f"quadmix.edges {args.bench}: {error}".replace("\n", " "), file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return emit(f"quadmix.edges {args.bench}", lambda: figures(args))
 
 if __name__ == "__main__":
     sys.exit(main())

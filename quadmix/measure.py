@@ -1,9 +1,7 @@
 import numpy as np
 
-from .edges import crossings
-
-from .spectrum import (MeasureError, amplitude, clip, coefficient, fit_phasors, fit_tones, mean, on_bin, time_above,
-                       time_both_above)
+from .spectrum import (MeasureError, amplitude, clip, coefficient, crossings, fit_phasors, fit_tones, mean, on_bin,
+                       time_above, time_both_above)
 
 SOURCE_OHMS = 50.0
 IF_SEARCH_HZ = 50e6

@@ -97,3 +97,13 @@ def time_both_above(time, x, y, level):
     low_x, high_x = above(time, x, level)
     low_y, high_y = above(time, y, level)
     return np.sum(np.maximum(0.0, np.minimum(high_x, high_y) - np.maximum(low_x, low_y)))
+
+
+def crossings(time, x, level, rising):
+    """Times at which x crosses level upwards (rising) or downwards, by linear interpolation."""
+    above = x > level
+    steps = np.nonzero(above[1:] != above[:-1])[0]
+    steps = steps[above[steps + 1] == rising]
+    x0, x1 = x[steps], x[steps + 1]
+    t0, t1 = time[steps], time[steps + 1]
+    return t0 + (level - x0) * (t1 - t0) / (x1 - x0)

@@ -114,7 +114,8 @@ def build_picture(layout, cell, units):
     return picture, layers, frame
 
 
-def draw(picture, layers, frame, out):
+def render(picture, layers, frame, out, styles, width=WIDTH):
+    """Save the picture's layers in the given styles (key, fill, outline, dither), the last on top."""
     view = lay.LayoutView(False, None, lay.LayoutView.LV_NoGrid)
     for name, value in {
         "background-color": "#ffffff",
@@ -125,8 +126,22 @@ def draw(picture, layers, frame, out):
         view.set_config(name, value)
     view.show_layout(picture, False)
     view.clear_layers()
+    for key, fill, outline, pattern in styles:
+        node = lay.LayerPropertiesNode()
+        info = picture.get_info(layers[key])
+        node.source = f"{info.layer}/{info.datatype}@1"
+        node.name = key
+        if fill is not None:
+            node.fill_color = fill
+        node.frame_color = outline
+        node.dither_pattern = pattern
+        view.insert_layer(view.end_layers(), node)
+    view.max_hier()
+    height = round(width * frame.height() / frame.width())
+    view.save_image_with_options(str(out), width, height, 0, 2, 0, frame, False)
 
-    # the last entry of the list is drawn on top
+
+def draw(picture, layers, frame, out):
     styles = [
         ("met3", 0xececec, 0xd0d0d0, 0),
         ("devices", 0xa0a0a0, 0x808080, 0),
@@ -138,20 +153,7 @@ def draw(picture, layers, frame, out):
         ("met5", None, 0x6e6e6e, 1),
         ("text", None, 0x202020, 1),
     ]
-    for key, fill, outline, pattern in styles:
-        node = lay.LayerPropertiesNode()
-        info = picture.get_info(layers[key])
-        node.source = f"{info.layer}/{info.datatype}@1"
-        node.name = key
-        if fill is not None:
-            node.fill_color = fill
-        node.frame_color = outline
-        node.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), node)
-
-    view.max_hier()
-    height = round(WIDTH * frame.height() / frame.width())
-    view.save_image_with_options(str(out), WIDTH, height, 0, 2, 0, frame, False)
+    render(picture, layers, frame, out, styles)
 
 
 def main():

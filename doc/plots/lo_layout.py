@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
+
+from layout import render
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ["divider", "phase_gen", "lo_driver"]
@@ -27,7 +28,6 @@ LAYERS = [
 ]
 LABELS = [(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)]
 GAP_UM = 12.0
-WIDTH = 900
 
 
 def flat_region(layout, cell, layer):
@@ -86,27 +86,9 @@ def build_picture(sources):
 
 
 def draw(picture, layers, frame, out):
-    view = lay.LayoutView(False, None, lay.LayoutView.LV_NoGrid)
-    for name, value in {"background-color": "#ffffff", "grid-visible": "false", "text-color": "#202020",
-                        "text-font": "2"}.items():
-        view.set_config(name, value)
-    view.show_layout(picture, False)
-    view.clear_layers()
     styles = [(name, fill, outline, pattern) for name, _layer, fill, outline, pattern in LAYERS]
     styles.append(("text", None, 0x202020, 1))
-    for key, fill, outline, pattern in styles:
-        node = lay.LayerPropertiesNode()
-        info = picture.get_info(layers[key])
-        node.source = f"{info.layer}/{info.datatype}@1"
-        node.name = key
-        if fill is not None:
-            node.fill_color = fill
-        node.frame_color = outline
-        node.dither_pattern = pattern
-        view.insert_layer(view.end_layers(), node)
-    view.max_hier()
-    height = round(WIDTH * frame.height() / frame.width())
-    view.save_image_with_options(str(out), WIDTH, height, 0, 2, 0, frame, False)
+    render(picture, layers, frame, out, styles)
 
 
 def main():

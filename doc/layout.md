@@ -1,8 +1,9 @@
 # Layout
 
 Four cells are drawn: the switch core and the three cells of the LO chain (divider, phase_gen and lo_driver). Each is
-one Magic script in layout/ that places the kit's device generators and draws the wiring between them, and
-`make layout` runs all four. The bias cell and the two IF buffers are not drawn yet, and neither is the top level, so
+one Magic script in layout/ that places the kit's device generators and draws the wiring between them, with the
+drawing primitives (rectangles, contacts, pins, device placement, saving) in layout/cell.tcl, and `make layout` runs
+all four. The bias cell and the two IF buffers are not drawn yet, and neither is the top level, so
 the routes between the cells are estimates in spice/mixer.spice.
 
 ## Switch core

@@ -29,46 +29,79 @@ biased by a constant-g_m cell built on the same resistor, set the gain by a resi
 
 ## Results
 
-All figures are from the CI run of commit 4e9a133 (`.ci/run` on a clean clone, which runs `signoff run
-signoff/mixer.toml` and `signoff run signoff/switch_core.toml`). The switch core is drawn in Magic
-(layout/switch_core.tcl, see the layout notes) and every figure of the whole mixer is simulated with its
-extraction (capacitance only, each transistor's fingers joined) in place of its schematic. The other five cells
-are schematics. ngspice 45 ran every transient at reltol = 1e-3, and the two-tone bench at reltol = 1e-4. The
-mismatch rows are judged on 20 fixed-seed samples at tt. The noise figure and the model's gain are model
-estimates: the model (quadmix/model.py, model notes) takes its parameters from block simulations at each corner
-(.dc, .ac and .noise of the extracted core, the buffers and the bias cell, and a short LO-chain transient), and
-the noise figure comes from .noise, because ngspice has no periodic noise analysis.
+All figures are from the CI run of commit dce90aa (`.ci/run` on a clean clone, which runs `signoff run` on
+signoff/mixer.toml, signoff/switch_core.toml, signoff/divider.toml, signoff/phase_gen.toml and
+signoff/lo_driver.toml). The switch core and the three cells of the LO chain (divider, phase generator and LO
+driver) are drawn in Magic (layout/, see the layout notes), and every figure of the whole mixer is simulated with
+their extraction (capacitance only; the core with each transistor's fingers joined) in place of their schematics.
+The IF buffers and the bias cell are schematics, and the routes between the cells are estimates in spice/mixer.spice.
+ngspice 45 ran every transient at reltol = 1e-3, and the two-tone bench at reltol = 1e-4. The mismatch rows are
+judged on 20 fixed-seed samples at tt. The noise figure and the model's gain are model estimates: the model
+(quadmix/model.py, model notes) takes its parameters from block simulations at each corner (.dc, .ac and .noise of
+the extracted core, the buffers and the bias cell, and a short transient of the extracted LO chain), and the noise
+figure comes from .noise, because ngspice has no periodic noise analysis. The Extracted column names the drawn cells
+whose extraction the figure was simulated with.
 
-| Figure | Limit | Core | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+| Figure | Limit | Extracted | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| IF of a 433.92 MHz tone on I + jQ (MHz) | 1.9 to 2.1 | extracted | 2.0 | 2.0 | 2.0 | 2.0 | 2.0 |
-| Conversion gain, source open-circuit voltage to differential I (dB) | ≥ 12 | extracted | 15.69 | 15.04 | 15.20 | 16.02 | 15.82 |
-| Image rejection, worst of 20 mismatch samples (dB) | ≥ 30 (stretch 40) | extracted | 45.1 | | | | |
-| -3 dB IF bandwidth, whole mixer (MHz) | ≥ 5 | extracted | 7.23 | 5.45 | 5.18 | 9.26 | 8.33 |
-| -3 dB IF bandwidth, switch core alone (MHz) | ≥ 5 | extracted | 7.22 | 6.19 | 5.62 | 8.81 | 8.06 |
-| In-band IIP3, available power (dBm) | ≥ -12 | extracted | -5.88 | -8.80 | -3.93 | -7.60 | -3.31 |
-| Power with LO and RF applied (mW) | ≤ 8 at tt | extracted | 5.79 | 3.58 | 5.08 | 6.57 | 9.16 |
-| Start-up, VDD current within 5% of its final value after VDD at 90% and after EN (µs) | ≤ 10 | extracted | 0.27 | 0.53 | 0.16 | 0.42 | 0.15 |
-| Peak VDD current after EN over its settled value (own row) | ≤ 1.5 | extracted | 1.01 | 1.02 | 1.01 | 1.39 | 1.00 |
-| IF amplitude change between the window halves (%, own row) | < 0.1 | extracted | 0.0003 | 0.0002 | 0.0002 | 0.0001 | 0.0003 |
-| Smaller IM3 product over the two-tone floor (dB, own row) | ≥ 20 | extracted | 36.3 | 42.5 | 43.1 | 44.6 | 45.4 |
-| SSB noise figure at 2 MHz, model estimate from .noise (dB) | ≤ 14 (stretch 11) | extracted | 8.31 | 8.32 | 10.17 | 7.03 | 8.85 |
-| Conversion gain from the model, model estimate (dB) | | extracted | 15.74 | 15.09 | 15.23 | 16.06 | 15.88 |
-| Model gain less transistor gain at tt (dB) | ≤ 1 | extracted | 0.05 | | | | |
-| Image rejection from the model, worst of the same 20 samples (dB, own stretch row) | ≥ 30 | extracted | 45.4 | | | | |
-| LO leakage at the RF pin into 50 ohm, 4xLO (dBm, own row) | ≤ -30 | extracted | -38.3 | -34.2 | -35.4 | -40.8 | -39.8 |
-| LO leakage at the RF pin into 50 ohm, 8xLO (dBm, own row) | ≤ -30 | extracted | -34.4 | -32.2 | -32.4 | -37.1 | -35.9 |
-| LO leakage at LO, 2xLO and 3xLO, worst of 6 mismatch samples (dBm, own rows) | ≤ -65, -65, -60 | extracted | -77.3, -74.0, -70.9 | | | | |
+| IF of a 433.92 MHz tone on I + jQ (MHz) | 1.9 to 2.1 | core, LO chain | 2.0 | 2.0 | 2.0 | 2.0 | 2.0 |
+| Conversion gain, source open-circuit voltage to differential I (dB) | ≥ 12 | core, LO chain | 15.71 | 15.05 | 15.20 | 16.00 | 15.85 |
+| Image rejection, worst of 20 mismatch samples (dB) | ≥ 30 (stretch 40) | core, LO chain | 40.2 | | | | |
+| -3 dB IF bandwidth, whole mixer (MHz) | ≥ 5 | core, LO chain | 7.29 | 5.59 | 5.01 | 9.39 | 8.29 |
+| -3 dB IF bandwidth, switch core alone (MHz) | ≥ 5 | core | 7.22 | 6.19 | 5.62 | 8.81 | 8.06 |
+| In-band IIP3, available power (dBm) | ≥ -12 | core, LO chain | -5.87 | -8.83 | -3.82 | -7.54 | -3.43 |
+| Power with LO and RF applied (mW) | ≤ 8 at tt | core, LO chain | 6.17 | 3.86 | 5.37 | 7.06 | 9.70 |
+| Start-up, VDD current within 5% of its final value after VDD at 90% and after EN (µs) | ≤ 10 | core, LO chain | 0.33 | 0.48 | 0.16 | 0.39 | 0.17 |
+| Peak VDD current after EN over its settled value (own row) | ≤ 1.5 | core, LO chain | 1.01 | 1.01 | 1.01 | 1.42 | 1.01 |
+| IF amplitude change between the window halves (%, own row) | < 0.1 | core, LO chain | 0.0003 | 0.0000 | 0.0001 | 0.0005 | 0.0004 |
+| Smaller IM3 product over the two-tone floor (dB, own row) | ≥ 20 | core, LO chain | 34.1 | 39.4 | 36.7 | 35.5 | 27.6 |
+| SSB noise figure at 2 MHz, model estimate from .noise (dB) | ≤ 14 (stretch 11) | core, LO chain | 8.31 | 8.31 | 10.23 | 7.01 | 8.85 |
+| Conversion gain from the model, model estimate (dB) | | core, LO chain | 15.74 | | | | |
+| Model gain less transistor gain at tt (dB) | ≤ 1 | core, LO chain | 0.03 | | | | |
+| Image rejection from the model, worst of the same 20 samples (dB, own stretch row) | ≥ 30 | core, LO chain | 42.7 | | | | |
+| LO leakage at the RF pin into 50 ohm, 4xLO (dBm, own row) | ≤ -30 | core, LO chain | -38.7 | -34.5 | -34.3 | -41.5 | -39.8 |
+| LO leakage at the RF pin into 50 ohm, 8xLO (dBm, own row) | ≤ -30 | core, LO chain | -34.7 | -32.2 | -31.8 | -38.2 | -35.9 |
+| LO leakage at LO, 2xLO and 3xLO, worst of 6 mismatch samples (dBm, own rows) | ≤ -65, -65, -60 | core, LO chain | -75.6, -75.2, -64.5 | | | | |
 
-The gain spread over the corners is 0.98 dB (limit 3 dB). The 20 mismatch samples read 45.1 dB to 63.5 dB of image
-rejection, so the 40 dB stretch row is met. The model reads 0.03 dB to 0.06 dB more gain than the transistors at
-every corner, and picks the same worst sample of image rejection (sample 8, 45.4 dB against 45.1 dB); the noise
-figure meets its 11 dB stretch row at every corner, worst at slow_hot, where the buffer makes half of the noise
-(model notes). The switch core passes DRC in KLayout's and Magic's rules, LVS (157
-devices and 11 ports), its extraction and its LEF abstract, and is 390.3 µm by 443.9 µm. The layout fault (one
-capacitor unit on the wrong path) fails LVS, and the three faults of the whole mixer fail their rows: the swapped
-quadrature nets fail function_typical, the missing start-up injector fails startup, and the twentyfold narrower
-switch (schematic and layout) fails noise_figure at four corners (19.9 dB at slow_hot).
+The gain spread over the corners is 0.95 dB (limit 3 dB). The 20 mismatch samples read 40.2 dB to 57.0 dB of image
+rejection, so the 40 dB stretch row is met, by 0.2 dB. The model's gain lies 0.03 dB above the transistors' at tt,
+and the noise figure meets its 11 dB stretch row at every corner, worst at slow_hot, where the buffer makes half of
+the noise (model notes). The three faults of the whole mixer fail their rows: the swapped quadrature nets fail
+function_typical, the missing start-up injector fails startup, and the twentyfold narrower switch (schematic and
+layout) fails noise_figure at four corners (20.1 dB at slow_hot).
+
+The drawn cells, each judged alone on its extraction by its own configuration:
+
+| Cell | Size (µm) | DRC, LVS, extraction, LEF | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| switch_core | 390.3 × 443.9 | pass (157 devices, 11 ports) | -3 dB bandwidth (MHz) | ≥ 5 | 7.22 | 6.19 | 5.62 | 8.81 | 8.06 |
+| divider | 34.0 × 45.0 | pass (34 devices, 9 ports) | highest toggling clock (MHz) | ≥ 1123 | 2160 | 1469 | 1469 | 2937 | 2678 |
+| phase_gen | 31.4 × 18.1 | pass (26 devices, 11 ports) | largest difference of the four phase delays (ps) | ≤ 2 | 0.71 | 1.02 | 0.75 | 0.62 | 0.52 |
+| lo_driver | 18.0 × 7.6 | pass (6 devices, 4 ports) | slower output edge, 20% to 80% (ps) | ≤ 150 | 75.1 | 96.9 | 104.9 | 59.7 | 70.5 |
+
+The divider is stepped in tenths of 863.84 MHz, so its figure is the highest step at which it still divides. The
+layout faults fail LVS: one capacitor unit on the wrong path in the switch core, and one NOR gate of phase_gen drawn
+with its inputs in the wrong stack order.
+
+The LO chain extracted against the LO chain as schematics with estimated wire loads (the switch core extracted in
+both):
+
+| Figure | LO chain schematics | LO chain extracted (CI run of dce90aa) |
+|---|---|---|
+| Gate pulse width at VDD/2, tt, slow_cold, slow_hot, fast_cold, fast_hot (ps) | 507, 437, 475, 528, 527 | 510 to 512, 442 to 445, 457 to 460, 536 to 537, 526 to 528 |
+| Conduction duty (time above 0.3 V), same corners | 0.239, 0.210, 0.230, 0.245, 0.248 | 0.240, 0.213, 0.223, 0.249, 0.248 |
+| Smallest gap between adjacent gates at 0.3 V at fast_hot (ps) | 3.5 | 4.1 |
+| Image rejection, worst of 20 mismatch samples (dB) | 45.1 | 40.2 |
+| -3 dB bandwidth at slow_hot (MHz) | 5.18 | 5.01 |
+| Power at tt (mW) | 5.79 | 6.17 |
+
+The schematic figures are those of the CI run of commit 4e9a133, except the pulse widths and duties, which are from a
+local `signoff run` of signoff/mixer.toml on the tree of commit 4f8f263 (the same circuit), and the gap, from the
+tone bench at fast_hot on the tree after commit 7e394c5 with the LO chain as schematics (`signoff sim`). A mismatch
+sample of one netlist is not the same sample of the other, because the seed draws the devices in netlist order. The
+bandwidth at slow_hot keeps 6 kHz of margin: the extracted LO chain narrows the conduction window at the slow corners
+more than at the fast ones, and the window cannot widen again without adjacent gates overlapping at the fast corners
+(design notes, Bandwidth margin taken by the extracted LO chain).
 
 The extracted core against the schematic core, each from the CI run that judged it:
 
@@ -92,37 +125,46 @@ Figures printed with no row:
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Image rejection, identical paths (dB) | 93.9 | 91.6 | 91.2 | 44.7 | 68.8 |
+| Image rejection, identical paths (dB) | 74.4 | 53.9 | 56.3 | 64.7 | 71.8 |
 | Adjacent switch gates both above 0.3 V (ps a period) | 0 | 0 | 0 | 0 | 0 |
-| Switch gate pulse width at VDD/2 (ps) | 507 | 437 | 475 | 528 | 527 |
-| Saturation margin of the buffer input devices at rest, tone (mV) | 726 | 919 | 514 | 882 | 472 |
-| Saturation margin at the two-tone peaks (mV) | 602 | 807 | 398 | 754 | 345 |
+| Smallest gap between adjacent gates at 0.3 V (ps) | 23.2 | 84.0 | 62.8 | 3.1 | 4.1 |
+| Switch gate pulse width at VDD/2, widest and narrowest phase (ps) | 511.6, 509.8 | 445.2, 441.6 | 459.9, 456.6 | 536.7, 536.1 | 527.5, 526.2 |
+| Saturation margin of the buffer input devices at rest, tone (mV) | 725 | 919 | 514 | 882 | 472 |
+| Saturation margin at the two-tone peaks (mV) | 603 | 806 | 398 | 755 | 346 |
 | Settled VDD current, clock static (mA) | 2.20 | 1.36 | 2.21 | 2.19 | 3.38 |
-| VDD current with EN low, clock static (µA) | 0.09 | 0.01 | 0.33 | 0.08 | 17.3 |
-| Input impedance at 433.92 MHz (ohm) | 94 − j172 | 73 − j184 | 81 − j177 | 112 − j160 | 111 − j167 |
-| Input return loss against 50 ohm at 433.92 MHz (dB) | 2.04 | 1.53 | 1.75 | 2.45 | 2.30 |
+| VDD current with EN low, clock static (µA) | 0.07 | 0.01 | 0.32 | 0.08 | 17.4 |
+| Input impedance at 433.92 MHz (ohm) | 95 − j170 | 74 − j183 | 79 − j182 | 113 − j154 | 111 − j169 |
+| Input return loss against 50 ohm at 433.92 MHz (dB) | 2.09 | 1.57 | 1.67 | 2.59 | 2.27 |
 
-The identical-path image rejection at the fast corners is the solver's floor at reltol = 1e-3. At fast_cold the
-same bench read 74.4 dB at reltol = 1e-4 (design notes, Image rejection of identical paths at the fast corners).
-The saturation margin is V_G + |V_th| - V_D, the smallest of the four input devices over the measurement window.
-The power at fast_hot is above 8 mW, and the specification gives its power limit at tt only. The crossings of the
-specification's ranges and a mismatch run at fast_hot are recorded in the crossing notes, on the schematic core.
+The image rejection of identical paths is no longer the solver's floor alone. The extracted LO chain gives the four
+phases slightly different widths (the widest and narrowest differ by 0.6 ps to 3.6 ps), which at slow_cold and
+slow_hot leaves 54 dB to 56 dB (layout notes, LO chain). The saturation margin is V_G + |V_th| - V_D, the smallest of
+the four input devices over the measurement window. The power at fast_hot is above 8 mW, and the specification gives
+its power limit at tt only. The crossings of the specification's ranges and a mismatch run at fast_hot are recorded
+in the crossing notes, on the schematic core.
 
-The CI run took 19 min 8 s on 8 cores. The two configurations run side by side:
+The CI run took 22 min 27 s on 8 cores. The mixer's configuration runs beside the four drawn cells' configurations,
+which run one after another:
 
 | Part | Wall time |
 |---|---|
-| netlists, layout and extraction (`make netlists layout extracted`) | 11 s |
-| tests (`make test`) | 15 s |
-| signoff/mixer.toml with 6 cores: rows, the model bench at 5 corners and 20 samples, the LO leakage bench at 5 corners and 6 samples | 1005 s |
-| signoff/mixer.toml: planted faults | 110 s |
-| signoff/mixer.toml in all | 1116 s |
-| signoff/switch_core.toml with 2 cores, alongside: DRC, LVS, extraction, LEF, bandwidth row, layout fault | 103 s |
+| netlists, layout and extraction (`make netlists layout extracted`) | 10 s |
+| tests (`make test`) | 11 s |
+| signoff/mixer.toml with 7 cores: rows, the model bench at 5 corners and 20 samples, the LO leakage bench at 5 corners and 6 samples | 1179 s |
+| signoff/mixer.toml: planted faults | 142 s |
+| signoff/mixer.toml in all | 1322 s |
+| signoff/switch_core.toml with 1 core, alongside: DRC, LVS, extraction, LEF, bandwidth row, layout fault | 186 s |
+| then signoff/divider.toml with 1 core: DRC, LVS, extraction, LEF, toggle row (26 clock steps at 5 corners) | 381 s |
+| then signoff/phase_gen.toml with 1 core: DRC, LVS, extraction, LEF, phase delay row, layout fault | 41 s |
+| then signoff/lo_driver.toml with 1 core: DRC, LVS, extraction, LEF, transition row | 13 s |
 
-Each tone transient took 98 s to 139 s of ngspice analysis time on one thread, each two-tone transient, at
-reltol = 1e-4, 180 s to 252 s, and each LO leakage transient 62 s to 91 s. The front-end figures (input impedance,
-LO leakage, compression, blocking, IIP2, supply rejection, clock duty range and harmonic response) are in the
-datasheet.
+Each tone transient took 147 s to 187 s of ngspice analysis time on one thread with eight runs sharing the host (181 s
+at tt), each two-tone transient, at reltol = 1e-4, 241 s to 340 s, and each LO leakage transient 86 s to 96 s. The
+extracted LO chain makes each transient about 40% longer than with its schematics. Run alone on the host (`signoff
+sim` after the CI run), the tone transient at tt took 150.4 s, 0.4 s over the 2.5 CPU minutes that the Architecture
+(Budgets, Simulation time) allows for it; the whole of CI stays within its 30 minutes. The front-end figures (input
+impedance, LO leakage, compression, blocking, IIP2, supply rejection, clock duty range and harmonic response) are in
+the datasheet.
 
 ## Ports
 

@@ -165,10 +165,11 @@ them. The deck now runs at reltol = 1e-4, and the characterisation records its i
 floor next to the mismatch samples.
 
 **Bandwidth margin taken by the extracted LO chain.** With the LO chain extracted, the conduction duty at slow_hot
-fell from 0.230 to 0.222 and the bandwidth there from 5.18 MHz to 5.006 MHz (local `signoff run` of
-signoff/mixer.toml on the working tree after commit 7e394c5), so the row is met by 6 kHz. The duty is 0.25 less the
-gap between adjacent gates at 0.3 V over the LO period. Scratch runs of the tone deck (60 ns, gates only) with one
-cell at a time put back to its schematic show where the gap grew:
+fell from 0.230 to 0.223 and the bandwidth there from 5.18 MHz (CI run of commit 4e9a133) to 5.006 MHz (CI run of
+commit dce90aa), so the row is met by 6 kHz. The duty is 0.25 less the
+gap between adjacent gates at 0.3 V over the LO period. Scratch runs of the tone deck (60 ns, gates only, with the first
+divider drawing, before its clock stubs were crossed; scratch decks, not kept) with one cell at a time put back to its schematic
+show where the gap grew:
 
 | Cell extracted | Duty at slow_hot | Gap at slow_hot (ps) | Gap at fast_hot (ps) |
 |---|---|---|---|
@@ -179,10 +180,10 @@ cell at a time put back to its schematic show where the gap grew:
 | all but lo_driver | 0.2285 | 49.5 | -1.9 |
 
 The wiring of the driver's inner nodes and of the divider's outputs slows the turn-on path more than the turn-off
-path, and at slow_hot about 2.5 times as much as at fast_hot. The window cannot simply be widened again, because the
+path, and at slow_hot 2.3 to 3.2 times as much as at fast_hot. The window cannot simply be widened again, because the
 gap at fast_hot is only 3.9 ps and adjacent gates must not both exceed 0.3 V. Every sizing of the LO path that was
-tried moves the two gaps in the same direction, the slow_hot gap 1.6 to 1.8 times as far as the fast_hot one, on the
-extracted chain: NOR PMOS 8 µm instead of 6 µm (−57 ps and −35 ps), driver stage 2 PMOS 2.0 µm instead of 1.6 µm
+tried moves the two gaps in the same direction, the slow_hot gap 1.6 to 1.7 times as far as the fast_hot one, on the
+extracted chain (same scratch runs): NOR PMOS 8 µm instead of 6 µm (−57 ps and −35 ps), driver stage 2 PMOS 2.0 µm instead of 1.6 µm
 (−36 ps and −21 ps), stage 1 PMOS 2.2 µm instead of 1.5 µm (+31 ps and +20 ps), stage 2 NMOS 3 µm instead of 2 µm
 (+23 ps and +14 ps) and stage 3 PMOS 14 µm instead of 10 µm (+50 ps and +28 ps). With the fast_hot gap kept above
 about 1.5 ps, no such change can take more than about 4 ps from the slow_hot gap, which is 0.04 MHz of bandwidth.

@@ -162,9 +162,9 @@ from each driver to the core. The extraction of the cells adds the following wir
 Each divider output therefore carries 33 fF of wire from its drains to the NOR gates (21.5 fF in the divider, 10 fF of
 route and 11.5 fF in phase_gen), against the 10 fF that the schematic estimated. About 8 fF of the divider's share is
 its shielded track across the cell. In the divider the two complementary outputs of a latch couple 1.27 fF to each
-other and 0.86 fF to each output of the other latch. The switch gate lines are inside the switch core (18.7 fF each,
-above), and the gate line of each phase from phase_gen to the core is 5.4 fF in phase_gen, 20 fF of route, 9.7 fF in
-the driver's X1, X2 and Y and 30 fF of route to the core.
+other and 0.86 fF to each output of the other latch. Each phase line carries 5.4 fF inside phase_gen and its 20 fF
+route to the driver, and each driver output 4.4 fF inside the driver and its 30 fF route to the core, where the gate
+line of the switch adds 18.7 fF (above).
 
 ## Design history
 

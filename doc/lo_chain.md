@@ -88,6 +88,33 @@ At every corner the gates pulse in the order 0, 1, 2, 3, both with EN released a
 
 The testbench's transient takes 8 s to 9 s of ngspice CPU time (`rusage`) for 60 ns at tt with the 5 ps maximum step, about 130 s to 155 s per microsecond, on a host shared with other runs. With a 20 ps maximum step it takes 6 s (100 s per microsecond) and gives the same figures within 0.5 ps. Replacing the 144 MIM units with four lumped capacitors did not shorten the run noticeably, so the time goes into the transistors.
 
+## Drawn cells
+
+The three cells are drawn in Magic (layout notes, LO chain), and every whole-mixer bench simulates their extraction.
+Each cell also has a configuration of its own (signoff/divider.toml, signoff/phase_gen.toml, signoff/lo_driver.toml)
+that signs off its layout and judges one figure on its extraction alone, with its next stage as the load. The
+reasons for the three limits are in those configurations and in the design notes (Rows of the drawn LO cells). The
+figures below are from the CI run of commit dce90aa.
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| divider: highest clock at which it divides (MHz) | ≥ 1123 | 2160 | 1469 | 1469 | 2937 | 2678 |
+| phase_gen: largest difference of the four phases' delays from their starting input (ps) | ≤ 2 | 0.71 | 1.02 | 0.75 | 0.62 | 0.52 |
+| phase_gen: delay from the starting input's fall to the phase's rise (ps) | | 148.6 | 233.1 | 174.8 | 124.3 | 114.0 |
+| phase_gen: delay from the ending input's rise to the phase's fall (ps) | | 100.2 | 103.4 | 128.5 | 82.8 | 96.1 |
+| phase_gen: largest difference of the four widths (ps) | | 1.11 | 1.49 | 1.22 | 0.98 | 0.90 |
+| lo_driver: output rise, 20% to 80% (ps) | | 68.2 | 96.9 | 85.9 | 54.9 | 57.5 |
+| lo_driver: output fall, 20% to 80% (ps) | | 75.1 | 87.3 | 104.9 | 59.7 | 70.5 |
+| lo_driver: slower output edge (ps) | ≤ 150 | 75.1 | 96.9 | 104.9 | 59.7 | 70.5 |
+| lo_driver: delay from A rising to Y falling (ps) | | 218.2 | 308.4 | 293.2 | 170.5 | 182.8 |
+
+On its extraction the divider divides up to 1.70 times the LO clock at the slow corners, against 2.50 times (2160 MHz)
+as a schematic with the same bench (`signoff sim` of divider_toggle with --schematic at slow_cold, on the tree after
+commit 7e394c5). Each of its outputs
+carries 21.5 fF of wire inside the cell. In the whole mixer the extracted chain gives the four gate pulses widths that
+differ by 0.6 ps to 3.6 ps over the corners, where the schematics gave identical ones, and narrows the conduction window
+at slow_hot from 0.230 to 0.223 of the period, which takes the bandwidth there to 5.01 MHz (README, Results).
+
 ## Design history
 
 The divider was first built from ratioed latches, in which an NMOS write pair pulls one output down against a cross-coupled PMOS pair. The other output then rises only after the first one has fallen, so the rise came 140 ps after the fall at tt and 210 ps after at slow_cold, and every phase grew wider by that amount. The differential clocked-inverter latch drives both outputs from the same clock edge and replaced it.

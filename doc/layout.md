@@ -145,7 +145,7 @@ about 3 µm long.
 
 signoff/mixer.toml has a layout entry for each of the three cells, so every bench of the mixer simulates Magic's
 extraction of the LO chain (capacitance only, every finger a device) with the extracted switch core. The wire
-estimates inside the three schematics were removed. The routes between the cells are not drawn, so their estimates
+estimates inside the divider and phase_gen schematics were removed. The routes between the cells are not drawn, so their estimates
 are in spice/mixer.spice: 10 fF from each divider output to phase_gen, 20 fF from each phase to its driver and 30 fF
 from each driver to the core. The extraction of the cells adds the following wiring capacitance.
 

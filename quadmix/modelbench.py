@@ -37,6 +37,7 @@ import numpy as np
 
 from .model import K_BOLTZMANN, Buffer, Mixer, ModelError, Path
 from .raw import read
+from .spectrum import crossings
 
 F_LO = 431.92e6            # LO frequency of the benches (benches/harness.spice, flo)
 F_IF = 2e6                 # IF of the rows
@@ -316,20 +317,10 @@ def _edges(time, x, t0, t1, vdd):
     """10-90% rise and fall times of the last full pulse of x in [t0, t1]."""
     inside = (time >= t0) & (time <= t1)
     t, v = time[inside], x[inside]
-
-    def crossings(level, rising):
-        above = v > level
-        idx = np.nonzero(above[1:] != above[:-1])[0]
-        out = []
-        for i in idx:
-            if bool(above[i + 1]) == rising:
-                out.append(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
-        return out
-
     lo, hi = 0.1 * vdd, 0.9 * vdd
-    r10, r90 = crossings(lo, True), crossings(hi, True)
-    f90, f10 = crossings(hi, False), crossings(lo, False)
-    if not (r10 and r90 and f90 and f10):
+    r10, r90 = crossings(t, v, lo, True), crossings(t, v, hi, True)
+    f90, f10 = crossings(t, v, hi, False), crossings(t, v, lo, False)
+    if not (len(r10) and len(r90) and len(f90) and len(f10)):
         raise BenchError("lo: a gate does not swing from 10% to 90% of VDD in the last two periods")
     rise = min(b - a for a in r10 for b in r90 if b > a)
     fall = min(b - a for a in f90 for b in f10 if b > a)

@@ -58,20 +58,15 @@ def build_picture(sources):
                     continue
                 text = iterator.shape().dtext.transformed(iterator.dtrans()).transformed(shift)
                 # ports on a side edge are labelled just outside it, since their pins lie close together there
-                label = db.DText(text.string, db.DTrans(db.DVector(text.x, text.y)))
-                label.size = 0.9
-                label.halign = db.HAlign.HAlignCenter
-                label.valign = db.VAlign.VAlignCenter
+                position, align = text.x, db.HAlign.HAlignCenter
                 if text.x - x < 1.0:
-                    label = db.DText(text.string, db.DTrans(db.DVector(x - 0.4, text.y)))
-                    label.size = 0.9
-                    label.halign = db.HAlign.HAlignRight
-                    label.valign = db.VAlign.VAlignCenter
+                    position, align = x - 0.4, db.HAlign.HAlignRight
                 elif x + box.width() - text.x < 1.0:
-                    label = db.DText(text.string, db.DTrans(db.DVector(x + box.width() + 0.4, text.y)))
-                    label.size = 0.9
-                    label.halign = db.HAlign.HAlignLeft
-                    label.valign = db.VAlign.VAlignCenter
+                    position, align = x + box.width() + 0.4, db.HAlign.HAlignLeft
+                label = db.DText(text.string, db.DTrans(db.DVector(position, text.y)))
+                label.size = 0.9
+                label.halign = align
+                label.valign = db.VAlign.VAlignCenter
                 texts.insert(label)
                 iterator.next()
         title = db.DText(f"{name}  {box.width():.1f} x {box.height():.1f} um",

@@ -20,7 +20,7 @@ def square(time, period, delay, edge, high=VDD, low=0.0):
     return low + (high - low) * np.clip(level, 0, 1)
 
 
-def divider_run(folder, k, clock, q_lag=0.5, swing=VDD, tail=40):
+def divider_run(clock, q_lag=0.5, swing=VDD, tail=40):
     period = 1 / clock
     time = fine_grid(tail * period)
     columns = {
@@ -36,7 +36,7 @@ def divider_run(folder, k, clock, q_lag=0.5, swing=VDD, tail=40):
 
 def write_divider(tmp_path, raw_writer, runs):
     for k, (clock, options) in enumerate(runs):
-        raw_writer(tmp_path / f"toggle_{k}.raw", divider_run(tmp_path, k, clock, **options))
+        raw_writer(tmp_path / f"toggle_{k}.raw", divider_run(clock, **options))
     return tmp_path
 
 
@@ -56,9 +56,9 @@ def test_divider_every_run_divides(tmp_path, raw_writer):
     assert "ffail_mhz" not in result
 
 
-def test_divider_wrong_quadrature_fails(tmp_path, raw_writer):
+def test_divider_wrong_quadrature_fails():
     # Q ahead of I: the phases would run backwards
-    columns = divider_run(tmp_path, 0, 863.84e6, q_lag=1.5)
+    columns = divider_run(863.84e6, q_lag=1.5)
     ok, _, reason = edges.divides(columns["time"], columns["v(ck_p)"],
                                   {name: columns[f"v({name})"] for name in ("i", "ib", "q", "qb")}, VDD)
     assert not ok and "q is" in reason
@@ -76,7 +76,7 @@ def test_divider_without_runs_fails(tmp_path):
 
 
 def test_divider_cut_raw_fails(tmp_path, raw_writer):
-    path = raw_writer(tmp_path / "toggle_0.raw", divider_run(tmp_path, 0, 863.84e6))
+    path = raw_writer(tmp_path / "toggle_0.raw", divider_run(863.84e6))
     path.write_bytes(path.read_bytes()[:-4000])
     with pytest.raises(Exception):
         edges.divider_toggle(edges._numbered(tmp_path, "toggle"))

@@ -3,7 +3,7 @@ SHELL := bash
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := divider phase_gen lo_driver switch_core if_buffer bias
+CELLS := divider phase_gen lo_driver switch_core if_buffer bias divider4 phase_gen8 switch_core8 hr_buffer
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 PYTHON ?= python3
 
@@ -49,6 +49,7 @@ test:
 
 signoff: netlists layout extracted
 	signoff run signoff/mixer.toml
+	signoff run signoff/mixer8.toml
 	for name in switch_core $(LO_LAYOUTS); do signoff run signoff/$$name.toml || exit 1; done
 
 # crossings of the specification's ranges and the fast_hot mismatch run, outside CI

@@ -26,14 +26,16 @@ def _numbers(text):
 
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m quadmix", description="Figures of a mixer bench's raw file.")
-    parser.add_argument("bench", choices=["tone", "response", "twotone", "startup", "lo_leakage", "blocker", "iip2", "psrr"])
+    parser.add_argument("bench", choices=["tone", "tone8", "response", "twotone", "startup", "lo_leakage", "blocker",
+                                          "iip2", "psrr"])
     parser.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/BENCH.raw)")
     parser.add_argument("--lo", type=float, default=431.92e6, help="LO frequency in Hz")
     parser.add_argument("--window", type=float, nargs=2, default=[0.5e-6, 1.5e-6], metavar=("T0", "T1"))
     parser.add_argument("--rf", type=float, default=433.92e6,
                         help="tone, blocker: RF tone in Hz, read at its distance from the nearest LO harmonic")
     parser.add_argument("--tones", type=_numbers, help="IF offsets of the RF tones above the LO in Hz, comma separated")
-    parser.add_argument("--gates", help="tone: the four switch gate vectors, phases 0 to 3, comma separated")
+    parser.add_argument("--gates",
+                        help="tone, tone8: the switch gate vectors in phase order (four, or eight), comma separated")
     parser.add_argument("--vtn", type=float, default=0.3, help="tone: switch threshold in V")
     parser.add_argument("--vdd", type=float, help="tone: supply in V (default the mean of v(vdd))")
     parser.add_argument("--floor-ma", type=float, help="startup: least settled supply current of a running bias, in mA")
@@ -92,12 +94,15 @@ def figures(args):
                 results[f"zin{label}_im_ohm"] = float(impedance.imag)
                 results[f"return_loss{label}_db"] = float(measure.return_loss_db(impedance))
         return results
-    if args.bench == "tone":
+    if args.bench in ("tone", "tone8"):
         gates = None
+        paths, count = (4, "four") if args.bench == "tone" else (8, "eight")
         if args.gates:
             gates = [name.strip() for name in args.gates.split(",")]
-            if len(gates) != 4:
-                raise ValueError(f"--gates needs four vectors, got {len(gates)}")
+            if len(gates) != paths:
+                raise ValueError(f"--gates of {args.bench} needs {count} vectors, got {len(gates)}")
+        if args.bench == "tone8":
+            return measure.tone8(raw, args.lo, args.window, gates, args.vtn, args.vdd)
         results = measure.tone(raw, args.lo, args.rf, args.window, gates, args.vtn, args.vdd)
         if args.zin:
             results.update(measure.impedance_figures(raw, args.lo, args.rf, args.window))

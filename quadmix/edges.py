@@ -1,6 +1,7 @@
 """Edge timing of the LO chain's cells, each on its own bench.
 
     python3 -m quadmix.edges divider_toggle    highest clock at which the divider still divides
+    python3 -m quadmix.edges divider4_toggle   highest clock at which divider4 still divides by four
     python3 -m quadmix.edges phase_delay       delay of each phase from its starting input
     python3 -m quadmix.edges driver_edge       output edges of lo_driver into the last inverter
 
@@ -21,6 +22,7 @@ from .spectrum import MeasureError, crossings
 
 LO_HZ = 431.92e6
 CLOCK_HZ = 2 * LO_HZ
+CLOCK4_HZ = 4 * LO_HZ
 
 
 def _vdd(raw):
@@ -74,8 +76,12 @@ def divider_toggle(paths):
         outputs = {name: raw[f"v({name})"] for name in ("i", "ib", "q", "qb")}
         ok, frequency, reason = divides(raw.time, raw["v(ck_p)"], outputs, vdd)
         runs.append((frequency, ok, reason))
+    return _highest(runs, CLOCK_HZ)
+
+
+def _highest(runs, clock):
     runs.sort()
-    if runs[0][0] > 1.01 * CLOCK_HZ or not runs[0][1]:
+    if runs[0][0] > 1.01 * clock or not runs[0][1]:
         raise MeasureError(f"the lowest run ({runs[0][0] / 1e6:.1f} MHz) is not a dividing run at the LO clock: "
                            f"{runs[0][2]}")
     highest = runs[0][0]
@@ -88,6 +94,82 @@ def divider_toggle(paths):
     figures = {"fmax_mhz": highest / 1e6, "runs": float(len(runs))}
     if not math.isnan(failed):
         figures["ffail_mhz"] = failed / 1e6
+    return figures
+
+
+# divider4's outputs in the order of their rising edges, half a clock period apart
+RING = ("s0", "s1", "s2", "s3", "s0b", "s1b", "s2b", "s3b")
+
+
+def ring_divides(time, clock, outputs, vdd, periods=64):
+    """Whether the eight outputs of divider4 are full-swing square waves at a quarter of the clock with about 50%
+    duty, rising in the order of RING half a clock period apart, over the clock's last periods.
+    Returns (ok, clock frequency, reason, timing), timing holding the spacings and duties of a dividing run."""
+    edges = crossings(time, clock, vdd / 2, True)
+    if len(edges) < periods + 2:
+        raise MeasureError(f"{len(edges)} clock edges, fewer than the {periods + 2} needed")
+    period = float(np.median(np.diff(edges[-periods:])))
+    start, stop = edges[-periods - 1], edges[-1]
+    keep = (time >= start) & (time <= stop)
+    t = time[keep]
+    waves = {name: outputs[name][keep] for name in RING}
+    cycles = periods // 4
+
+    # every output at a quarter of the clock
+    rises = {name: crossings(t, x, vdd / 2, True) for name, x in waves.items()}
+    for name, times in rises.items():
+        if len(times) != cycles or np.any(np.abs(np.diff(times) - 4 * period) > 0.1 * period):
+            return False, 1 / period, f"{name} rises {len(times)} times in {periods} clock periods", {}
+
+    # full swing in every output period
+    for name, x in waves.items():
+        for k in range(cycles):
+            part = (t >= start + 4 * k * period) & (t < start + 4 * (k + 1) * period)
+            if not part.any() or x[part].max() < 0.9 * vdd or x[part].min() > 0.1 * vdd:
+                return False, 1 / period, f"{name} does not swing in output period {k}", {}
+
+    # high for about half of the period
+    duties = {}
+    for name, x in waves.items():
+        times = rises[name]
+        falls = crossings(t, x, vdd / 2, False)
+        highs = [falls[falls > rise][0] - rise for rise in times[:-1] if np.any(falls > rise)]
+        duties[name] = float(np.mean(highs)) / (4 * period)
+        if abs(duties[name] - 0.5) > 0.1:
+            return False, 1 / period, f"{name} is high for {duties[name]:.2f} of its period", {}
+
+    # each output rises half a clock period after the one before it in RING
+    spacings = []
+    for k, name in enumerate(RING):
+        after = RING[(k + 1) % len(RING)]
+        lag = np.mod(rises[after][:, None] - rises[name][None, :], 4 * period).min(axis=1)
+        if np.any(np.abs(lag - 0.5 * period) > 0.25 * period):
+            return False, 1 / period, f"{after} is {np.mean(lag) / period:.2f} clock periods after {name}", {}
+        spacings.append(float(np.mean(lag)))
+    return True, 1 / period, "", {"spacings": spacings, "duties": duties}
+
+
+def divider4_toggle(paths):
+    """Highest clock of a run from which every run at a lower clock divides by four too, in MHz, and the edge
+    spacing and duty of the lowest run."""
+    if not paths:
+        raise MeasureError("no toggle_*.raw")
+    runs, timings = [], {}
+    for path in paths:
+        raw = read(path)
+        vdd = _vdd(raw) or float(np.max(raw["v(ck_p)"]))
+        outputs = {name: raw[f"v({name})"] for name in RING}
+        ok, frequency, reason, timing = ring_divides(raw.time, raw["v(ck_p)"], outputs, vdd)
+        runs.append((frequency, ok, reason))
+        timings[frequency] = timing
+    figures = _highest(runs, CLOCK4_HZ)
+    lowest = timings[min(timings)]
+    spacings = np.array(lowest["spacings"])
+    duties = np.array(list(lowest["duties"].values()))
+    figures["spacing_ps"] = float(np.mean(spacings)) * 1e12
+    figures["spacing_spread_ps"] = float(np.ptp(spacings)) * 1e12
+    figures["duty_min"] = float(duties.min())
+    figures["duty_max"] = float(duties.max())
     return figures
 
 
@@ -196,6 +278,8 @@ def figures(args):
         raise ValueError("no --dir given and SIGNOFF_DIR is not set")
     if args.bench == "divider_toggle":
         return divider_toggle(_numbered(folder, "toggle"))
+    if args.bench == "divider4_toggle":
+        return divider4_toggle(_numbered(folder, "toggle"))
     raw = read(os.path.join(folder, f"{args.bench}.raw"))
     if args.bench == "phase_delay":
         sources = {name: f"v({name}_open)" for name in ("i", "ib", "q", "qb")}
@@ -205,7 +289,7 @@ def figures(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quadmix.edges", description="Edge timing of an LO cell's bench.")
-    parser.add_argument("bench", choices=["divider_toggle", "phase_delay", "driver_edge"])
+    parser.add_argument("bench", choices=["divider_toggle", "divider4_toggle", "phase_delay", "driver_edge"])
     parser.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR)")
     parser.add_argument("--window", type=float, nargs=2, default=[10e-9, 40e-9], metavar=("T0", "T1"))
     args = parser.parse_args(argv)

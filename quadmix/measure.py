@@ -28,6 +28,40 @@ def _sidebands(time, in_phase, quadrature, frequency):
     return i_coefficient + 1j * q_coefficient, np.conj(i_coefficient) + 1j * np.conj(q_coefficient)
 
 
+def _strongest(time, in_phase, quadrature, span):
+    """Frequency of the strongest component of I + jQ, DC and LO ripple excluded, signed."""
+    bins = np.arange(1, int(np.floor(IF_SEARCH_HZ * span + 1e-9)) + 1) / span
+    upper, lower = np.transpose([_sidebands(time, in_phase, quadrature, f) for f in bins])
+    magnitudes = np.abs(np.concatenate((upper, lower)))
+    return np.concatenate((bins, -bins))[np.argmax(magnitudes)]
+
+
+def _power_mw(raw, window):
+    # ngspice gives a supplying source negative current
+    supply_time, (supply, current) = clip(raw.time, [raw["v(vdd)"], raw["i(vsup)"]], *window)
+    return -mean(supply_time, supply, current) * 1e3
+
+
+def _gate_figures(raw, lo, window, gates, vtn, vdd):
+    """Overlap, gap, width at VDD/2 and duty at vtn of the switch gates, each after the one before it."""
+    gate_time, (supply, *phases) = clip(raw.time, [raw["v(vdd)"]] + [raw[name] for name in gates], *window)
+    if vdd is None:
+        vdd = mean(gate_time, supply)
+    span = gate_time[-1] - gate_time[0]
+    periods = span * lo
+    count = len(phases)
+    following = [phases[(k + 1) % count] for k in range(count)]
+    overlaps = [time_both_above(gate_time, phase, after, vtn) for phase, after in zip(phases, following)]
+    figures = {
+        "overlap_ps": max(overlaps) / periods * 1e12,
+        "gap_ps": min(gate_gap(gate_time, phase, after, vtn) for phase, after in zip(phases, following)) * 1e12,
+    }
+    for k, phase in enumerate(phases):
+        figures[f"phase{k}_width_ps"] = time_above(gate_time, phase, vdd / 2) / periods * 1e12
+        figures[f"phase{k}_duty"] = time_above(gate_time, phase, vtn) / span
+    return figures
+
+
 def tone(raw, lo, rf, window, gates=None, vtn=0.3, vdd=None):
     time, source, in_phase, quadrature = _baseband(raw, window)
     span = time[-1] - time[0]
@@ -35,37 +69,74 @@ def tone(raw, lo, rf, window, gates=None, vtn=0.3, vdd=None):
     intermediate = rf - round(rf / lo) * lo
     on_bin(intermediate, span)
 
-    # strongest component of I + jQ, DC and LO ripple excluded
-    bins = np.arange(1, int(np.floor(IF_SEARCH_HZ * span + 1e-9)) + 1) / span
-    upper, lower = np.transpose([_sidebands(time, in_phase, quadrature, f) for f in bins])
-    magnitudes = np.abs(np.concatenate((upper, lower)))
-    strongest = np.concatenate((bins, -bins))[np.argmax(magnitudes)]
-
     open_circuit = fit_tones(time, source, [rf])[0]
     wanted, image = _sidebands(time, in_phase, quadrature, intermediate)
     figures = {
-        "if_mhz": strongest / 1e6,
+        "if_mhz": _strongest(time, in_phase, quadrature, span) / 1e6,
         "gain_db": _db(amplitude(time, in_phase, intermediate) / open_circuit),
         "irr_db": _db(abs(wanted) / abs(image)),
         "drift_pct": drift(time, in_phase, intermediate),
+        "power_mw": _power_mw(raw, window),
+        "vopen_mv": open_circuit * 1e3,
+    }
+    if gates:
+        figures.update(_gate_figures(raw, lo, window, gates, vtn, vdd))
+    return figures
+
+
+# the eight-path tone bench: LO harmonic and IF offset of the wanted tone, the second fundamental tone and the
+# third- and fifth-harmonic tones
+HARMONIC_TONES = {"wanted": (1, 2e6), "second": (1, 4e6), "third": (3, 3e6), "fifth": (5, 1e6)}
+
+
+def pole_through(first, second):
+    """Gain at any IF of a single pole through two (IF, gain) points, from 1/gain^2 = a + b f^2."""
+    (f1, g1), (f2, g2) = first, second
+    slope = (g2**-2 - g1**-2) / (f2**2 - f1**2)
+    intercept = g1**-2 - slope * f1**2
+
+    def gain(frequency):
+        inverse = intercept + slope * frequency**2
+        if not inverse > 0:
+            raise MeasureError(f"the single-pole fit through {f1:g} Hz and {f2:g} Hz has no gain at {frequency:g} Hz")
+        return inverse**-0.5
+    return gain
+
+
+def tone8(raw, lo, window, gates=None, vtn=0.3, vdd=None):
+    """Gain, image rejection and third- and fifth-harmonic rejection of the eight-path mixer. HR3 and HR5 are the
+    fundamental's gain at the harmonic tone's IF (single pole through the two fundamental tones) over the harmonic
+    tone's conversion gain, on differential I and on differential Q, and the worse of the two."""
+    time, source, in_phase, quadrature = _baseband(raw, window)
+    span = time[-1] - time[0]
+    offsets = {name: offset for name, (_, offset) in HARMONIC_TONES.items()}
+    for offset in offsets.values():
+        on_bin(offset, span)
+    sources = dict(zip(HARMONIC_TONES, fit_tones(time, source, [n * lo + f for n, f in HARMONIC_TONES.values()])))
+
+    wanted, image = _sidebands(time, in_phase, quadrature, offsets["wanted"])
+    figures = {
+        "if_mhz": _strongest(time, in_phase, quadrature, span) / 1e6,
+        "gain_db": _db(amplitude(time, in_phase, offsets["wanted"]) / sources["wanted"]),
+        "gain4_db": _db(amplitude(time, in_phase, offsets["second"]) / sources["second"]),
+        "irr_db": _db(abs(wanted) / abs(image)),
+        "drift_pct": drift(time, in_phase, offsets["wanted"],
+                           [offset for name, offset in offsets.items() if name != "wanted"]),
+        "power_mw": _power_mw(raw, window),
+        "vopen_mv": sources["wanted"] * 1e3,
     }
 
-    # supply power, ngspice gives a supplying source negative current
-    supply_time, (supply, current) = clip(raw.time, [raw["v(vdd)"], raw["i(vsup)"]], *window)
-    figures["power_mw"] = -mean(supply_time, supply, current) * 1e3
-    figures["vopen_mv"] = open_circuit * 1e3
+    for label, channel in (("i", in_phase), ("q", quadrature)):
+        gains = {name: amplitude(time, channel, offsets[name]) / sources[name] for name in HARMONIC_TONES}
+        fundamental = pole_through((offsets["wanted"], gains["wanted"]), (offsets["second"], gains["second"]))
+        for harmonic in ("third", "fifth"):
+            n = HARMONIC_TONES[harmonic][0]
+            figures[f"hr{n}_{label}_db"] = _db(fundamental(offsets[harmonic]) / gains[harmonic])
+    figures["hr3_db"] = min(figures["hr3_i_db"], figures["hr3_q_db"])
+    figures["hr5_db"] = min(figures["hr5_i_db"], figures["hr5_q_db"])
 
     if gates:
-        gate_time, (supply, *phases) = clip(raw.time, [raw["v(vdd)"]] + [raw[name] for name in gates], *window)
-        if vdd is None:
-            vdd = mean(gate_time, supply)
-        periods = span * lo
-        overlaps = [time_both_above(gate_time, phases[k], phases[(k + 1) % 4], vtn) for k in range(4)]
-        figures["overlap_ps"] = max(overlaps) / periods * 1e12
-        figures["gap_ps"] = min(gate_gap(gate_time, phases[k], phases[(k + 1) % 4], vtn) for k in range(4)) * 1e12
-        for k, phase in enumerate(phases):
-            figures[f"phase{k}_width_ps"] = time_above(gate_time, phase, vdd / 2) / periods * 1e12
-            figures[f"phase{k}_duty"] = time_above(gate_time, phase, vtn) / span
+        figures.update(_gate_figures(raw, lo, window, gates, vtn, vdd))
     return figures
 
 
@@ -87,8 +158,13 @@ def gate_gap(time, gate, following, vtn):
     return float(np.min(gaps))
 
 
-def drift(time, x, frequency):
-    """Change of the tone's amplitude from the first half of the window to the second, in percent of the second."""
+def drift(time, x, frequency, others=()):
+    """Change of the tone's amplitude from the first half of the window to the second, in percent of the second.
+    Tones at the other frequencies are fitted over the whole window and taken out first, since a half window puts
+    some of them off its bins (a fit in each half would be ill-conditioned against the LO ripple)."""
+    if others:
+        phasors = fit_phasors(time, x, others)
+        x = x - np.real(sum(p * np.exp(2j * np.pi * f * time) for p, f in zip(phasors, others)))
     middle = (time[0] + time[-1]) / 2
     halves = [clip(time, [x], *ends) for ends in ((time[0], middle), (middle, time[-1]))]
     first, second = (amplitude(half_time, half_x, frequency) for half_time, (half_x,) in halves)

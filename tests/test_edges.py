@@ -143,3 +143,76 @@ def test_command_line_phase_delay(tmp_path, raw_writer, capsys):
 def test_command_line_missing_raw(tmp_path, capsys):
     assert edges.main(["driver_edge", "--dir", str(tmp_path)]) == 1
     assert "quadmix.edges driver_edge" in capsys.readouterr().err
+
+
+def ring_run(clock, order=edges.RING, stuck=None, tail=80):
+    """divider4 outputs at a quarter of the clock, rising half a clock period apart in the given order."""
+    period = 1 / clock
+    time = fine_grid(tail * period)
+    columns = {"time": time, "v(ck_p)": square(time, period, 0.0, 50e-12)}
+    for k, name in enumerate(order):
+        columns[f"v({name})"] = square(time, 4 * period, (0.3 + 0.5 * k) * period, 60e-12)
+    if stuck:
+        columns[f"v({stuck})"] = np.zeros_like(time)
+    return columns
+
+
+def ring_divides(columns):
+    return edges.ring_divides(columns["time"], columns["v(ck_p)"],
+                              {name: columns[f"v({name})"] for name in edges.RING}, VDD)
+
+
+def test_ring_reads_its_clock_and_spacing(tmp_path, raw_writer):
+    clocks = [4 * LO * (1 + 0.1 * k) for k in range(4)]
+    for k, clock in enumerate(clocks):
+        raw_writer(tmp_path / f"toggle_{k}.raw", ring_run(clock))
+    result = edges.divider4_toggle(edges._numbered(tmp_path, "toggle"))
+    assert result["fmax_mhz"] == pytest.approx(clocks[-1] / 1e6, rel=1e-3)
+    assert "ffail_mhz" not in result
+    assert result["spacing_ps"] == pytest.approx(0.5e12 / clocks[0], rel=1e-3)
+    assert result["spacing_spread_ps"] < 1
+    assert result["duty_min"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_ring_stuck_output_fails(tmp_path, raw_writer):
+    clocks = [4 * LO * (1 + 0.1 * k) for k in range(3)]
+    runs = [ring_run(clocks[0]), ring_run(clocks[1], stuck="s2b"), ring_run(clocks[2])]
+    for k, columns in enumerate(runs):
+        raw_writer(tmp_path / f"toggle_{k}.raw", columns)
+    result = edges.divider4_toggle(edges._numbered(tmp_path, "toggle"))
+    assert result["fmax_mhz"] == pytest.approx(clocks[0] / 1e6, rel=1e-3)
+    assert result["ffail_mhz"] == pytest.approx(clocks[1] / 1e6, rel=1e-3)
+    ok, _, reason, _ = ring_divides(ring_run(clocks[1], stuck="s2b"))
+    assert not ok and "s2b" in reason
+
+
+def test_ring_wrong_order_fails():
+    # S1 and S2 swapped: the eight phases would not follow each other
+    order = ("s0", "s2", "s1", "s3", "s0b", "s2b", "s1b", "s3b")
+    ok, _, reason, _ = ring_divides(ring_run(4 * LO, order=order))
+    assert not ok and "clock periods after" in reason
+
+
+def test_ring_late_latches_fail():
+    # every latch a whole clock period late, as a latch too slow for its half period: a divide by eight
+    period = 1 / (4 * LO)
+    time = fine_grid(80 * period)
+    columns = {"time": time, "v(ck_p)": square(time, period, 0.0, 50e-12)}
+    for k, name in enumerate(edges.RING):
+        columns[f"v({name})"] = square(time, 8 * period, (0.3 + k) * period, 60e-12)
+    ok, _, reason, _ = ring_divides(columns)
+    assert not ok and "rises 8 times" in reason
+
+
+def test_ring_missing_raw_fails(tmp_path, capsys):
+    with pytest.raises(edges.MeasureError, match="no toggle"):
+        edges.divider4_toggle(edges._numbered(tmp_path, "toggle"))
+    assert edges.main(["divider4_toggle", "--dir", str(tmp_path)]) == 1
+    assert "quadmix.edges divider4_toggle: no toggle" in capsys.readouterr().err
+
+
+def test_ring_lowest_run_must_divide(tmp_path, raw_writer):
+    raw_writer(tmp_path / "toggle_0.raw", ring_run(4 * LO, stuck="s0"))
+    raw_writer(tmp_path / "toggle_1.raw", ring_run(4.4 * LO))
+    with pytest.raises(edges.MeasureError, match="lowest run"):
+        edges.divider4_toggle(edges._numbered(tmp_path, "toggle"))

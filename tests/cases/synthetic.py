@@ -61,3 +61,48 @@ def mixer_tone(time, gain, amplitude=6.32e-3, rf=RF, swap=False, gain_error=0.0,
         "v(vdd)": 1.8 + 0.01 * supply_wave,
         "i(vsup)": -(2.5e-3 + 0.4e-3 * supply_wave),
     }
+
+
+# the eight-path tone bench: LO harmonic and IF offset of each tone
+EIGHT_PATH_TONES = [(1, 2e6), (1, 4e6), (3, 3e6), (5, 1e6)]
+
+
+def eight_path_tone(time, gain, amplitude=6.32e-3, pole=5.5e6, weights=(5, 7, 5), mirror_q=False, residues=()):
+    """Source, outputs and supply of an ideal eight-path mixer. Capacitor k holds each tone at n LO + f, through its
+    12.5% window (sinc(n pi/8)) and a single baseband pole, with a phase step of n 45 deg from path to path, and an
+    LO ripple. The combiners weight the differences B_k - B_(k+4) as the top level does, and residues, (signed IF,
+    amplitude) pairs, are added to I + jQ behind them."""
+    capacitors = [np.full_like(time, 0.02) for _ in range(8)]
+    source = np.zeros_like(time)
+    for index, (harmonic, offset) in enumerate(EIGHT_PATH_TONES):
+        start = 0.3 + 0.7 * index
+        source += amplitude * np.cos(2 * np.pi * (harmonic * LO + offset) * time + start)
+        held = amplitude * np.sinc(harmonic / 8) / np.hypot(1, offset / pole)
+        lag = np.arctan(offset / pole)
+        for k in range(8):
+            capacitors[k] += held * np.cos(2 * np.pi * offset * time + start - lag + harmonic * k * np.pi / 4)
+
+    # each capacitor's LO ripple, sized so that the combiner outputs carry about the ripple of the tt run
+    for k in range(8):
+        capacitors[k] += 0.02 * amplitude * np.cos(2 * np.pi * LO * time - k * np.pi / 4)
+
+    def difference(k):
+        return capacitors[k % 8] - capacitors[(k + 4) % 8]
+
+    outer, middle, _ = weights
+    in_phase = gain * (outer * difference(7) + middle * difference(0) + weights[2] * difference(1))
+    quadrature = gain * (outer * difference(5) + middle * difference(6) + weights[2] * difference(7))
+    if mirror_q:
+        quadrature = -quadrature
+    for frequency, size in residues:
+        angle = 2 * np.pi * frequency * time + 1.1
+        in_phase = in_phase + size * np.cos(angle)
+        quadrature = quadrature + size * np.sin(angle)
+    return {
+        "time": time,
+        "v(src)": source,
+        "v(ip)": 0.4 + in_phase / 2, "v(in)": 0.4 - in_phase / 2,
+        "v(qp)": 0.4 + quadrature / 2, "v(qn)": 0.4 - quadrature / 2,
+        "v(vdd)": np.full_like(time, 1.8),
+        "i(vsup)": np.full_like(time, -3.5e-3),
+    }

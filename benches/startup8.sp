@@ -1,0 +1,31 @@
+* murquadmix startup8: the eight-path mixer, 10 us supply ramp, then enable low and high again, clock held static
+.include ../spice/mixer8.spice
+
+* enable follows the supply, drops at 25 us and returns at 30 us
+vsup vdd 0 pwl(0 0 10u {vdd})
+ven en_open 0 pwl(0 0 10u {vdd} 25u {vdd} 25.01u 0 30u 0 30.01u {vdd})
+ren en_open en 1k
+
+* clock parked with CK_P low
+vckp ckp_open 0 0
+vckn ckn_open 0 pwl(0 0 10u {vdd})
+rckp ckp_open ck_p 50
+rckn ckn_open ck_n 50
+
+vrf src 0 0
+rsrc src rf 50
+
+xdut vdd 0 en ck_p ck_n rf ip in qp qn mixer8
+
+cip ip 0 1p
+cin in 0 1p
+cqp qp 0 1p
+cqn qn 0 1p
+
+.save v(vdd) v(en) i(vsup) v(ip) v(in) v(qp) v(qn)
+
+.control
+tran 1n 45u 0 20n
+write startup8.raw v(vdd) v(en) i(vsup) v(ip) v(in) v(qp) v(qn)
+.endc
+.end

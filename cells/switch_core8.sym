@@ -1,0 +1,69 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -10 80 -10 80 190 -80 190 -80 -10 {}
+L 4 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=RF dir=in}
+T {RF} -75 4 0 0 0.2 0.2 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=L0B dir=in}
+T {L0B} -75 24 0 0 0.2 0.2 {}
+L 4 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=L1B dir=in}
+T {L1B} -75 44 0 0 0.2 0.2 {}
+L 4 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=L2B dir=in}
+T {L2B} -75 64 0 0 0.2 0.2 {}
+L 4 -100 90 -80 90 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=L3B dir=in}
+T {L3B} -75 84 0 0 0.2 0.2 {}
+L 4 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=L4B dir=in}
+T {L4B} -75 104 0 0 0.2 0.2 {}
+L 4 -100 130 -80 130 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=L5B dir=in}
+T {L5B} -75 124 0 0 0.2 0.2 {}
+L 4 -100 150 -80 150 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=L6B dir=in}
+T {L6B} -75 144 0 0 0.2 0.2 {}
+L 4 -100 170 -80 170 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=L7B dir=in}
+T {L7B} -75 164 0 0 0.2 0.2 {}
+L 4 80 10 100 10 {}
+B 5 97.5 7.5 102.5 12.5 {name=B0 dir=out}
+T {B0} 75 4 0 1 0.2 0.2 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=B1 dir=out}
+T {B1} 75 24 0 1 0.2 0.2 {}
+L 4 80 50 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=B2 dir=out}
+T {B2} 75 44 0 1 0.2 0.2 {}
+L 4 80 70 100 70 {}
+B 5 97.5 67.5 102.5 72.5 {name=B3 dir=out}
+T {B3} 75 64 0 1 0.2 0.2 {}
+L 4 80 90 100 90 {}
+B 5 97.5 87.5 102.5 92.5 {name=B4 dir=out}
+T {B4} 75 84 0 1 0.2 0.2 {}
+L 4 80 110 100 110 {}
+B 5 97.5 107.5 102.5 112.5 {name=B5 dir=out}
+T {B5} 75 104 0 1 0.2 0.2 {}
+L 4 80 130 100 130 {}
+B 5 97.5 127.5 102.5 132.5 {name=B6 dir=out}
+T {B6} 75 124 0 1 0.2 0.2 {}
+L 4 80 150 100 150 {}
+B 5 97.5 147.5 102.5 152.5 {name=B7 dir=out}
+T {B7} 75 144 0 1 0.2 0.2 {}
+L 4 80 170 100 170 {}
+B 5 97.5 167.5 102.5 172.5 {name=VDD dir=inout}
+T {VDD} 75 164 0 1 0.2 0.2 {}
+L 4 -100 190 -80 190 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=VSS dir=inout}
+T {VSS} -75 184 0 0 0.2 0.2 {}
+T {@symname} 0 -30 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 -50 0 0 0.2 0.2 {hcenter=true}

@@ -18,28 +18,17 @@ ren en_open en 1k
 
 xdut ck_p ck_n en s0 s1 s2 s3 s0b s1b s2b s3b vdd 0 divider4
 
-* next stage: the eight NOR3 gates of phase_gen8, enabled, each output on a 20 fF route
-.subckt nor3 a b c y vdd vss
-xmp0 n1 c vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xmp1 n2 b n1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xmp2 y a n2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xmn0 y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn1 y b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2 y c vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cy y vss 20f
-.ends nor3
-
-* phase k starts as S(k) rises (its complement falls) and ends as S(k+1) rises, S4..S7 being S0B..S3B
-xp0 s0b s1 0 p0 vdd 0 nor3
-xp1 s1b s2 0 p1 vdd 0 nor3
-xp2 s2b s3 0 p2 vdd 0 nor3
-xp3 s3b s0b 0 p3 vdd 0 nor3
-xp4 s0 s1b 0 p4 vdd 0 nor3
-xp5 s1 s2b 0 p5 vdd 0 nor3
-xp6 s2 s3b 0 p6 vdd 0 nor3
-xp7 s3 s0 0 p7 vdd 0 nor3
-
-* route from each output to its two NOR inputs
+* next stage: phase_gen8 enabled, each phase on its route and its driver's input, and the route from each
+* divider output to its two NOR inputs
+xload s0 s1 s2 s3 s0b s1b s2b s3b vdd p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 phase_gen8
+cp0 p0 0 25f
+cp1 p1 0 25f
+cp2 p2 0 25f
+cp3 p3 0 25f
+cp4 p4 0 25f
+cp5 p5 0 25f
+cp6 p6 0 25f
+cp7 p7 0 25f
 cs0 s0 0 10f
 cs1 s1 0 10f
 cs2 s2 0 10f

@@ -86,7 +86,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 -340 0 0 {name=MP02
-W=12
+W=16
 L=0.15
 nf=4
 mult=1
@@ -165,7 +165,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1420 -340 0 0 {name=MP12
-W=12
+W=16
 L=0.15
 nf=4
 mult=1
@@ -244,7 +244,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2140 -340 0 0 {name=MP22
-W=12
+W=16
 L=0.15
 nf=4
 mult=1
@@ -323,7 +323,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2860 -340 0 0 {name=MP32
-W=12
+W=16
 L=0.15
 nf=4
 mult=1
@@ -402,7 +402,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 700 460 0 0 {name=MP42
-W=12
+W=16
 L=0.15
 nf=4
 mult=1
@@ -481,7 +481,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1420 460 0 0 {name=MP52
-W=12
+W=16
 L=0.15
 nf=4
 mult=1
@@ -560,7 +560,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2140 460 0 0 {name=MP62
-W=12
+W=16
 L=0.15
 nf=4
 mult=1
@@ -639,7 +639,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2860 460 0 0 {name=MP72
-W=12
+W=16
 L=0.15
 nf=4
 mult=1
@@ -704,9 +704,9 @@ C {lab_pin.sym} 3040 700 0 0 {name=l79 lab=S0}
 C {lab_pin.sym} 3240 700 0 0 {name=l80 lab=ENB}
 C {lab_pin.sym} 3480 600 0 1 {name=l81 lab=P7}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -540 0 0 {name=MPH
-W=96
+W=144
 L=0.15
-nf=24
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -986,10 +986,11 @@ T {in-cell wire estimates until the cell is drawn:
 input buses across eight gates, ENB and VDDV rows, output risers} -340 860 0 0 0.25 0.25 {}
 T {static, drives the header
 and the eight ENB pull-downs} 340 -300 0 0 0.2 0.2 {}
-T {96u header, 24 fingers: at 48u its drop cost 11 ps of window at slow_cold,
-and 144u gains only 3 ps more. One gate rises at a time.} 390 -690 0 0 0.2 0.2 {}
-T {12u series pmos, 4 fingers: at 8u the rise at slow_cold
-lost a further 45 ps of window} 770 -400 0 0 0.2 0.2 {}
+T {144u header, 36 fingers: at 48u its drop cost 16 ps of window at slow_cold.
+One gate rises at a time.} 390 -690 0 0 0.2 0.2 {}
+T {12u ending pmos, 16u starting pmos, 4 fingers each:
+the rise sets the window at slow_cold. 16u on both cost 8 ps of gap at fast_cold,
+and 20u inputs loaded the divider until its phases drifted at slow_cold.} 840 -400 0 0 0.2 0.2 {}
 T {start nmos 1u: only holds P low, and fights the rise less than 2u
 end nmos 10u: its fall closes the phase and sets the gap between gates at the fast corners
 ENB nmos 1u: holds P low while EN is low} 700 -270 0 0 0.2 0.2 {}

@@ -8,14 +8,14 @@ xphase S0 S1 S2 S3 S0B S1B S2B S3B EN P0 P1 P2 P3 P4 P5 P6 P7 VDD VSS phase_gen8
 xloroutes S0 S1 S2 S3 S0B S1B S2B S3B P0 P1 P2 P3 P4 P5 P6 P7 VSS lo_routes8
 
 * one driver chain a phase
-xdrv0 P0 L0B VDD VSS lo_driver
-xdrv1 P1 L1B VDD VSS lo_driver
-xdrv2 P2 L2B VDD VSS lo_driver
-xdrv3 P3 L3B VDD VSS lo_driver
-xdrv4 P4 L4B VDD VSS lo_driver
-xdrv5 P5 L5B VDD VSS lo_driver
-xdrv6 P6 L6B VDD VSS lo_driver
-xdrv7 P7 L7B VDD VSS lo_driver
+xdrv0 P0 L0B VDD VSS lo_driver8
+xdrv1 P1 L1B VDD VSS lo_driver8
+xdrv2 P2 L2B VDD VSS lo_driver8
+xdrv3 P3 L3B VDD VSS lo_driver8
+xdrv4 P4 L4B VDD VSS lo_driver8
+xdrv5 P5 L5B VDD VSS lo_driver8
+xdrv6 P6 L6B VDD VSS lo_driver8
+xdrv7 P7 L7B VDD VSS lo_driver8
 
 xcore RF L0B L1B L2B L3B L4B L5B L6B L7B B0 B1 B2 B3 B4 B5 B6 B7 VDD VSS switch_core8
 xroutes L0B L1B L2B L3B L4B L5B L6B L7B B0 B1 B2 B3 B4 B5 B6 B7 VSS routes8

@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {harmonic-rejection combiner: three degenerated pfet pairs of 5, 7 and 5 equal units into one pair of res_high_po loads} 0 -960 0 0 0.4 0.4 {}
-T {a unit is the if_buffer pair / 20 with a 21 um tail, so every unit has the same gm, RS and ID and the weight is the unit count} 0 -910 0 0 0.3 0.3 {}
+T {a unit is the if_buffer pair / 20 with a 17 um tail, so every unit has the same gm, RS and ID and the weight is the unit count} 0 -910 0 0 0.3 0.3 {}
 T {each pair keeps its own tail and RS: tying the pair sources together would average the weights away} 0 -880 0 0 0.3 0.3 {}
 T {INPk drives the OUTN side, so OUTP rises with INPk} 0 -850 0 0 0.3 0.3 {}
 T {holds the tails off when EN is low} 240 -745 0 0 0.2 0.2 {}
-T {tail 21/0.5 in 4 fingers a unit, 1.05 x M16 of the bias cell,} 600 -645 0 0 0.2 0.2 {}
-T {so bias and both combiners stay near 3.2 mW} 600 -625 0 0 0.2 0.2 {}
+T {tail 17/0.5 in 4 fingers a unit, 0.85 x M16 of the bias cell,} 600 -645 0 0 0.2 0.2 {}
+T {so that the whole mixer stays under 8 mW at tt} 600 -625 0 0 0.2 0.2 {}
 T {RT + RS: two load units} 680 -415 0 0 0.2 0.2 {}
 T {in series a unit side, 1.40k} 680 -395 0 0 0.2 0.2 {}
 T {at tt, (gm + gmb) RS near 0.64} 680 -375 0 0 0.2 0.2 {}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 340 -700 0 1 {name=l1 lab=VDD}
 C {capa.sym} 120 -630 0 0 {name=Cwire_vbp value=40f}
 C {lab_pin.sym} 120 -580 0 0 {name=l2 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 410 -600 0 0 {name=M13
-W=105
+W=85
 L=0.5
 nf=20
 mult=1
@@ -239,7 +239,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 680 -270 0 1 {name=l15 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1210 -600 0 0 {name=M23
-W=147
+W=119
 L=0.5
 nf=28
 mult=1
@@ -299,7 +299,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1480 -270 0 1 {name=l28 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2010 -600 0 0 {name=M33
-W=105
+W=85
 L=0.5
 nf=20
 mult=1

@@ -70,7 +70,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -100 0 0 {name=XC0[9:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -100 0 0 {name=XC0[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -150 0 1 {name=l4 lab=B0}
 C {capa.sym} 1060 -100 0 0 {name=Cwire_b0 value=0.3p}
 C {lab_pin.sym} 1400 -200 0 0 {name=l5 lab=L1B}
@@ -120,7 +120,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -100 0 0 {name=XC1[9:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -100 0 0 {name=XC1[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 -150 0 1 {name=l8 lab=B1}
 C {capa.sym} 2060 -100 0 0 {name=Cwire_b1 value=0.3p}
 C {lab_pin.sym} 2400 -200 0 0 {name=l9 lab=L2B}
@@ -170,7 +170,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -100 0 0 {name=XC2[9:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -100 0 0 {name=XC2[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3060 -150 0 1 {name=l12 lab=B2}
 C {capa.sym} 3060 -100 0 0 {name=Cwire_b2 value=0.3p}
 C {lab_pin.sym} 3400 -200 0 0 {name=l13 lab=L3B}
@@ -220,7 +220,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -100 0 0 {name=XC3[9:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -100 0 0 {name=XC3[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4060 -150 0 1 {name=l16 lab=B3}
 C {capa.sym} 4060 -100 0 0 {name=Cwire_b3 value=0.3p}
 C {lab_pin.sym} 400 500 0 0 {name=l17 lab=L4B}
@@ -270,7 +270,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 600 0 0 {name=XC4[9:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 600 0 0 {name=XC4[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1060 550 0 1 {name=l20 lab=B4}
 C {capa.sym} 1060 600 0 0 {name=Cwire_b4 value=0.3p}
 C {lab_pin.sym} 1400 500 0 0 {name=l21 lab=L5B}
@@ -320,7 +320,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 600 0 0 {name=XC5[9:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 600 0 0 {name=XC5[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2060 550 0 1 {name=l24 lab=B5}
 C {capa.sym} 2060 600 0 0 {name=Cwire_b5 value=0.3p}
 C {lab_pin.sym} 2400 500 0 0 {name=l25 lab=L6B}
@@ -370,7 +370,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 600 0 0 {name=XC6[9:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 600 0 0 {name=XC6[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3060 550 0 1 {name=l28 lab=B6}
 C {capa.sym} 3060 600 0 0 {name=Cwire_b6 value=0.3p}
 C {lab_pin.sym} 3400 500 0 0 {name=l29 lab=L7B}
@@ -420,7 +420,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 600 0 0 {name=XC7[9:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 600 0 0 {name=XC7[10:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4060 550 0 1 {name=l32 lab=B7}
 C {capa.sym} 4060 600 0 0 {name=Cwire_b7 value=0.3p}
 C {sky130_fd_pr/res_high_po.sym} 4320 -240 0 0 {name=RBLEED W=1.41 L=83.6 model=res_high_po spiceprefix=X mult=1}
@@ -689,7 +689,7 @@ T {switching core: last LO driver, series switch and baseband capacitor for each
 T {last inverter 18u/12u as in the four-path core: about 50 ps gate rise at tt,
 and a strong pull-down so the gate is off before the next phase turns on} 400 -580 0 0 0.2 0.2 {}
 T {switch 48u: 16 ohm at tt, 26 ohm at slow_hot with RF at 0 V (four-path extracted core), under the 30 ohm limit} 880 -530 0 0 0.2 0.2 {}
-T {10 units of 30u x 30u a path (18.2 pF), for 5.5 MHz at the worse slow corner with the short 12.5% windows;
+T {11 units of 30u x 30u a path (20.0 pF), for 5.5 MHz at the worse slow corner (slow_hot) with the short 12.5% windows;
 one instance each so that each unit draws its own mismatch} 880 40 0 0 0.2 0.2 {}
 T {in-cell wire estimates until the core is drawn: L stubs 10 fF, gate lines 20 fF,
 B collectors 0.3 pF, RF tree 150 fF; the routes between cells are in the top level} 880 740 0 0 0.2 0.2 {}

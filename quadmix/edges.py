@@ -115,10 +115,10 @@ def ring_divides(time, clock, outputs, vdd, periods=64):
     waves = {name: outputs[name][keep] for name in RING}
     cycles = periods // 4
 
-    # every output at a quarter of the clock
+    # every output at a quarter of the clock; a rise that falls on the window's first edge may be counted or not
     rises = {name: crossings(t, x, vdd / 2, True) for name, x in waves.items()}
     for name, times in rises.items():
-        if len(times) != cycles or np.any(np.abs(np.diff(times) - 4 * period) > 0.1 * period):
+        if not cycles - 1 <= len(times) <= cycles or np.any(np.abs(np.diff(times) - 4 * period) > 0.1 * period):
             return False, 1 / period, f"{name} rises {len(times)} times in {periods} clock periods", {}
 
     # full swing in every output period

@@ -145,13 +145,14 @@ def test_command_line_missing_raw(tmp_path, capsys):
     assert "quadmix.edges driver_edge" in capsys.readouterr().err
 
 
-def ring_run(clock, order=edges.RING, stuck=None, tail=80):
-    """divider4 outputs at a quarter of the clock, rising half a clock period apart in the given order."""
+def ring_run(clock, order=edges.RING, stuck=None, tail=80, first=0.3):
+    """divider4 outputs at a quarter of the clock, rising half a clock period apart in the given order, the first
+    one first periods after a clock edge."""
     period = 1 / clock
     time = fine_grid(tail * period)
     columns = {"time": time, "v(ck_p)": square(time, period, 0.0, 50e-12)}
     for k, name in enumerate(order):
-        columns[f"v({name})"] = square(time, 4 * period, (0.3 + 0.5 * k) * period, 60e-12)
+        columns[f"v({name})"] = square(time, 4 * period, (first + 0.5 * k) * period, 60e-12)
     if stuck:
         columns[f"v({stuck})"] = np.zeros_like(time)
     return columns
@@ -184,6 +185,12 @@ def test_ring_stuck_output_fails(tmp_path, raw_writer):
     assert result["ffail_mhz"] == pytest.approx(clocks[1] / 1e6, rel=1e-3)
     ok, _, reason, _ = ring_divides(ring_run(clocks[1], stuck="s2b"))
     assert not ok and "s2b" in reason
+
+
+def test_ring_rise_on_the_window_edge():
+    # every output rises with a clock edge, and the one that rises with the edge opening the window may be missed
+    ok, _, reason, _ = ring_divides(ring_run(4 * LO, first=0.0))
+    assert ok, reason
 
 
 def test_ring_wrong_order_fails():

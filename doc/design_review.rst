@@ -201,3 +201,57 @@ plot, the tone waveforms at tt and slow_hot and the fault results.
        ``signoff/mixer.toml``. ``tests/test_impedance.py``, ``tests/test_lo_leakage.py``, ``tests/test_blocker.py``,
        ``tests/test_iip2.py``, ``tests/test_psrr.py``, ``tests/test_characterise.py`` and the flicker-corner tests in
        ``tests/test_modelbench.py``. The records in ``doc/records`` and the datasheet.
+
+Review of the eight-path plan
+-----------------------------
+
+The eight-path plan was reviewed against the specification, the four-path plan and the landed four-path mixer
+before any eight-path circuit was drawn, and the plan was changed for each finding. The last column names what
+covers each finding in this repository; the figures are from the CI run of commit 7aee7d0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The Q combiner was mirrored: with B_k = a·cos(x + k·45°), Q = 5·(B1 − B5) + 7·(B2 − B6) + 5·(B3 − B7)
+       puts the wanted tone at -2 MHz, and function_typical fails on a working circuit.
+     - serious
+     - Q = 5·(B5 − B1) + 7·(B6 − B2) + 5·(B7 − B3), the weights −sin(k·45°), wired in spice/mixer8.spice.
+     - ``tests/test_tone8.py``: test_wanted_tone_and_plan_rejection (the eight synthetic capacitors read +2 MHz)
+       and test_mirrored_quadrature_reads_as_image. Row function_typical of ``signoff/mixer8.toml``, met at
+       2.0 MHz at tt on transistors, and row function at every corner.
+   * - E2
+     - The bandwidth budget took the slow_hot edge loss only; with the four-path chain's losses at slow_cold, 16
+       capacitor units a path give about 4 MHz there against the 5 MHz row.
+     - serious
+     - The capacitor is sized from the first slow runs for 5.5 MHz at the worse slow corner: 11 units (20.0 pF).
+     - Row bandwidth at every corner: 7.00 MHz at slow_cold and 5.54 MHz at slow_hot. The duties and the sizing
+       runs are in the eight-path notes (Budgets measured).
+   * - E3
+     - Power missed 8 mW by the plan's own sums, with active dummy combiner units that were not needed.
+     - serious
+     - No dummy units; the combiner units carry 0.85 times the bias cell's reference (17 µm tail) after the LO
+       chain came out at 5.24 mW.
+     - Row power at tt: 7.95 mW (5.24 mW LO chain, 2.70 mW bias cell and combiners, eight-path notes, Budgets
+       measured). No dummy unit is drawn in hr_buffer.
+   * - E4
+     - CI time over 30 minutes at 4 CPU minutes a tone run.
+     - minor
+     - The first tt tone run was timed before corners and samples were added, the combiner units were merged
+       a pair side and KLU chosen, the fault is judged on a row at tt alone, and the overrun is stated.
+     - The first run (530 s) and the run alone after the fix (254 s) are in the eight-path notes (Design
+       failures); the plan's 2.5 CPU minutes is still missed. The README states the CI time of the run of
+       commit 7aee7d0 (80 min 1 s) and the part that takes it.
+   * - E5
+     - The planted combiner fault could not fail: inputs 1 and 3 both have weight 5, and HR3 was read on I only.
+     - serious
+     - The fault gives input 1 of the I combiner 7 units and input 2 five; the HR rows take the worse of I and Q.
+     - ``tests/faults/combiner_weights.patch`` on the drawn hr_buffer, the [[fault]] on row hr3_typical of
+       ``signoff/mixer8.toml``: HR3 12.4 dB at tt, caught. ``tests/test_tone8.py``:
+       test_swapped_weights_leave_the_third_harmonic and test_worse_channel_is_read.

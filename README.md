@@ -8,6 +8,13 @@ a switched-series-RC kernel in its mixing region. Four-phase combining cancels t
 separates the wanted upper sideband from the image. Two source-degenerated PMOS buffers with res_high_po loads,
 biased by a constant-g_m cell built on the same resistor, set the gain by a resistor ratio.
 
+Its eight-path version, mixer8, takes the same input and gives the same IF, and also rejects tones near the third
+and fifth LO harmonics, which the four-path mixer converts only about 10 dB and 14 dB below the wanted one (its quarter-period
+windows pass the nth harmonic at 1/n of the fundamental's gain). Eight
+switches sample the input into eight capacitors in eight non-overlapping 12.5% phases of a 4xLO-clocked Johnson
+ring, and two combiners weight the differences of opposite capacitors by 5 : 7 : 5 unit transconductors, close to
+1 : √2 : 1, which cancels every harmonic except 8m ± 1 (eight-path notes).
+
 ```
              EN ──────────────┬──────────────────────┬──────────────┐
                               │                      │              │
@@ -166,6 +173,100 @@ sim` after the CI run), the tone transient at tt took 150.4 s, 0.4 s over the 2.
 impedance, LO leakage, compression, blocking, IIP2, supply rejection, clock duty range and harmonic response) are in
 the datasheet.
 
+## Results of the eight-path mixer
+
+```
+             EN ───────────────┬────────────────────┬──────────────────┐
+                               │                    │                  │
+ CK_P ──┐  ┌──────────┐ S0..S3 ┌┴───────────┐ P0..P7 ┌┴──────────┐     ┌┴────┐
+ CK_N ──┴──│ divider4 │───────►│ phase_gen8 │───────►│lo_driver8 │x8   │bias │
+   4xLO    │ 2 flops, │ S0B..  │  8 x NOR3  │        └────┬──────┘     └──┬──┘
+           │ Johnson  │ S3B    └────────────┘             │ L0B..L7B      │ VBP
+           └──────────┘                      ┌────────────▼───────────┐   │
+ RF ──── 50 ohm source ──────────────────────│      switch_core8      │   │
+                                             │ last driver, switch,   │   │
+                                             │ 20.0 pF MIM per path   │   │
+                                             └──┬───────────────────┬─┘   │
+                                             B0..B7              B0..B7   │
+                                           ┌───▼─────┐        ┌───▼─────┐ │
+                                           │hr_buffer│ I      │hr_buffer│ Q ◄┘
+                                           │ 5:7:5   │        │ 5:7:5   │
+                                           └──┬──┬───┘        └──┬──┬───┘
+                                             IP  IN             QP  QN
+```
+
+All figures are from the CI run of commit 7aee7d0 (`.ci/run` on a clean clone, `signoff run` on
+signoff/mixer8.toml), on schematics: every cell of mixer8 (divider4, phase_gen8, lo_driver8, switch_core8,
+hr_buffer and the four-path bias cell) is an xschem schematic, none is drawn yet, and the routes between the cells
+are estimates in spice/mixer8.spice. ngspice 45 ran every transient with KLU at reltol = 1e-3, and the two-tone
+bench at reltol = 1e-4. The mismatch rows are judged on 20 fixed-seed samples at tt. Rows marked open are in
+signoff/pending with their reasons; the configuration's verdict is SIGNOFF OPEN while they stand.
+
+| Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| IF of a 433.92 MHz tone on I + jQ (MHz) | 1.9 to 2.1 | 2.0 | 2.0 | 2.0 | 2.0 | 2.0 |
+| Conversion gain, source open-circuit voltage to differential I (dB) | ≥ 12 | 15.07 | 14.28 | 14.40 | 15.42 | 15.25 |
+| Third-harmonic rejection, tone at 3xLO + 3 MHz, worse of I and Q (dB, own row) | ≥ 30 (stretch 40) | 48.45 | 44.14 | 46.75 | 51.46 | 46.94 |
+| Fifth-harmonic rejection, tone at 5xLO + 1 MHz, worse of I and Q (dB, own row) | ≥ 30 (stretch 40) | 48.50 | 45.85 | 47.67 | 49.55 | 46.24 |
+| Third-harmonic rejection, worst of 20 mismatch samples (dB, own row) | ≥ 30 (stretch 40) | 40.07 | | | | |
+| Fifth-harmonic rejection, worst of 20 mismatch samples (dB, own row) | ≥ 30 (stretch 40) | 36.10 | | | | |
+| Image rejection, worst of 20 mismatch samples (dB) | ≥ 30 (stretch 40) | 44.16 | | | | |
+| -3 dB IF bandwidth (MHz) | ≥ 5 | 10.66 | 7.00 | 5.54 | 14.30 | 12.70 |
+| In-band IIP3, available power (dBm) | ≥ -12 | -7.36 | -10.02 | -5.61 | -9.09 | -4.85 |
+| Power with LO and RF applied (mW) | ≤ 8 at tt | 7.95 | 5.30 | 6.48 | 9.44 | 11.60 |
+| Start-up, VDD current within 5% of its final value (µs) | ≤ 10 | 0.28 | 0.44 | 0.16 | 0.41 | 0.21 |
+| Smaller IM3 product over the two-tone floor (dB, own row) | ≥ 20 | 41.6 | 46.6 | 26.1 | 51.3 | 26.5 |
+| Highest clock at which divider4 divides, loaded by phase_gen8 (MHz, own row, open) | ≥ 2246 | 2591.5 | 1727.7 | 1900.5 | ≥ 3455.4 | ≥ 3455.4 |
+| Peak VDD current after EN over its settled value (own row, open) | ≤ 1.5 | 1.00 | 1.00 | 1.01 | 2.29 | 1.00 |
+| IF amplitude change between the window halves (%, own row, open) | < 0.1 | 0.020 | 0.18 | 0.033 | 0.049 | 0.018 |
+| SSB noise figure, model estimate (dB, open) | ≤ 14 (stretch 11) | not measured | | | | |
+
+The gain spread over the corners is 1.14 dB (limit 3 dB). The 20 mismatch samples read 40.1 dB to 49.3 dB of HR3,
+36.1 dB to 54.2 dB of HR5 (the 40 dB stretch row is missed by five samples) and 44.2 dB to 63.3 dB of image
+rejection. The planted combiner fault (input 1 of the I combiner with 7 units, input 2 with 5, a patch on the drawn
+hr_buffer) reads HR3 = 12.4 dB at tt and fails hr3_typical, so it is caught. The divider's sweep stops at twice the
+4xLO clock, so the fast corners read its last step. Three own rows are open. The divider misses its 30% margin at the
+slow corners and still divides at the 4xLO clock there. The start-up peak at fast_cold is the one LO edge that EN
+starts, and at tt and fast_hot the solver stepped over that edge, so the figures of 1.00 to 1.01 do not show the row
+met. The IF drift figure reads the four tones' intermodulation products between a half window's bins and misses
+most of a real change, so it shows the row at no corner (eight-path notes, Design failures). The noise figure and
+the model's gain wait for the model's eight-path extension.
+
+Figures printed with no row, same run:
+
+| Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Image rejection, identical paths (dB) | 61.8 | 53.4 | 65.2 | 60.1 | 67.7 |
+| Adjacent switch gates both above 0.3 V (ps a period) | 0 | 0 | 0 | 0 | 0 |
+| Smallest gap between adjacent gates at 0.3 V (ps) | 19.7 | 61.1 | 75.0 | 10.4 | 7.8 |
+| Conduction duty, time above 0.3 V over the LO period | 0.116 | 0.098 | 0.092 | 0.120 | 0.122 |
+| Switch gate pulse width at VDD/2, widest and narrowest phase (ps) | 224.7, 224.5 | 176.9, 176.6 | 158.6, 158.2 | 241.0, 240.7 | 236.6, 235.9 |
+| Input impedance at 433.92 MHz (ohm) | 45 − j298 | 40 − j280 | 49 − j277 | 65 − j321 | 60 − j318 |
+| Input return loss against 50 ohm at 433.92 MHz (dB) | 0.42 | 0.42 | 0.52 | 0.52 | 0.49 |
+
+With the combiner fault's HR3 of 12.4 dB against 48.5 dB, the weights are what set the harmonic rejection, and
+the mismatch samples show that random path errors, not the 7 : 5 ratio (47.8 dB and 52.3 dB with ideal paths in
+the synthetic case of the measurement tests), set its worst case. The eight-path notes give the cells, the measurement, the budgets against the plan and the
+design failures.
+
+CI takes more than its 30 minutes, and the eight-path configuration is the part that takes it. The CI run of
+commit 7aee7d0 took 80 min 1 s on 8 cores, with the four-path mixer on 5 cores, the eight-path mixer on 3 and the
+drawn cells on 1:
+
+| Part | Wall time |
+|---|---|
+| signoff/mixer.toml with 5 cores | 2085 s |
+| signoff/mixer8.toml with 3 cores: rows (25 tone runs, 5 response, 5 two-tone, 5 start-up and 5 divider sweeps) | 4491 s |
+| signoff/mixer8.toml: the combiner fault, a tone run at tt | 285 s |
+| signoff/mixer8.toml in all | 4776 s |
+| the four drawn cells' configurations one after another, 1 core | 732 s |
+
+Each eight-path tone transient took 258 s to 362 s of ngspice analysis time on one thread with nine runs sharing the
+host (319 s at tt), each response transient 242 s to 390 s and each two-tone transient, at reltol = 1e-4, 536 s to
+658 s. The plan's 2.5 CPU minutes for a tone run at tt is missed (eight-path notes, Design failures). After that run
+.ci/run gives the eight-path configuration 5 cores and the four-path one 3, since the eight-path runs take more core
+time; with about 25,000 core-seconds of runs on 8 cores, CI stays near an hour.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -176,6 +277,9 @@ the datasheet.
 | RF | input | single-ended RF from a 50 ohm source at VSS DC level, 19.5 kohm bleed to VSS inside |
 | IP, IN | output | differential I baseband, each pin loaded by 1 pF |
 | QP, QN | output | differential Q baseband (Q = B3 - B1), each pin loaded by 1 pF |
+
+mixer8 has the same ports, except that CK_P and CK_N carry a complementary 4xLO clock at 1727.68 MHz (rail to
+rail, 50% duty) and that Q is the Q combiner's output, 5 (B5 - B1) + 7 (B6 - B2) + 5 (B7 - B3).
 
 ## Running
 
@@ -188,10 +292,11 @@ make && make test && make signoff
 (`make layout`: build/switch_core.gds, .mag and .lef, with each path's centroid and edge count printed, and
 build/divider/, build/phase_gen/ and build/lo_driver/) and writes the core's extracted netlist (`make extracted`).
 `make test` runs the measurement tests (the test command that CI runs), and `make signoff` runs `signoff run` on the
-five configurations in signoff/. `$PYTHON_EXE doc/plots/layout.py` and `$PYTHON_EXE doc/plots/lo_layout.py` draw the
+six configurations in signoff/. `$PYTHON_EXE doc/plots/layout.py` and `$PYTHON_EXE doc/plots/lo_layout.py` draw the
 layout plots from the built GDS files. `make crossings` runs the crossings of the specification's ranges and the fast_hot mismatch run on the
 schematic core, outside CI, from benches/crossings.toml. One bench at one corner runs with
-`signoff sim signoff/mixer.toml tone --corner tt --samples 0`, and the model with `signoff sim
+`signoff sim signoff/mixer.toml tone --corner tt --samples 0` (the eight-path tone bench with
+`signoff sim signoff/mixer8.toml tone --corner tt --samples 0`), and the model with `signoff sim
 signoff/mixer.toml model --corner tt --samples 0`. `python3 doc/plots/model.py --run NAME` draws the model plot from
 a signoff run's spec folder. CI (.ci/run) installs what it needs, runs the same
 commands and prints signoff/pending.
@@ -210,17 +315,22 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 
 | Folder | Content |
 |---|---|
-| cells/ | xschem schematics and symbols of the six leaf cells |
+| cells/ | xschem schematics and symbols of the eleven leaf cells: six of the four-path mixer, and divider4, phase_gen8, lo_driver8, switch_core8 and hr_buffer of the eight-path one |
 | layout/ | the Magic scripts that draw the switch core, the divider, the phase generator and the LO driver, and the script that joins the fingers of the core's extraction |
-| spice/ | mixer.spice, the top level |
+| spice/ | mixer.spice and mixer8.spice, the top levels |
 | benches/ | ngspice testbenches, one a bench, and the stimulus files that they share |
-| quadmix/ | raw-file reader, the FFT, response, two-tone, start-up, input impedance, LO leakage, blocker, IIP2 and supply rejection measurements, the edge timing of the LO cells, the model and its bench, the characterisation sweeps |
+| quadmix/ | raw-file reader, the FFT, the four- and eight-path tone measurements, response, two-tone, start-up, input impedance, LO leakage, blocker, IIP2 and supply rejection measurements, the edge timing of the LO cells, the model and its bench, the characterisation sweeps |
 | signoff/ | configurations, the copies of the locked limits, and the pending list |
 | tests/ | pytest tests, tests/cases (own inputs), tests/faults (planted faults) |
-| doc/ | datasheet and its template, design review table, cell notes, design notes, model notes, waveform notes, plots and the scripts that draw them (doc/plots), characterisation records (doc/records) |
+| doc/ | datasheet and its template, design review table, cell notes, design notes, eight-path notes, model notes, waveform notes, plots and the scripts that draw them (doc/plots), characterisation records (doc/records) |
 
 ## Pending
 
 signoff/pending holds every open item, and CI prints it. In short:
 
-- The eight-path harmonic-rejection version is later work.
+- Eight-path mixer: the divider's 30% clock margin at the slow corners (1727.68 MHz at slow_cold against
+  2246 MHz, after three recorded attempts), the start-up peak at fast_cold (one LO edge), the IF drift (a
+  measurement that the four-tone window cannot answer), and the noise figure and the model's gain (the model is not
+  yet extended to eight paths).
+- The start-up benches of both mixers can step over the one LO edge that EN starts.
+- The eight-path cells are not yet drawn and extracted.

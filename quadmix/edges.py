@@ -31,15 +31,20 @@ def _vdd(raw):
 
 # ---------------------------------------------------------------- divider
 
-def divides(time, clock, outputs, vdd, periods=32):
-    """Whether I, IB, Q and QB are full-swing square waves at half the clock over its last periods, with Q a
-    quarter of their own period behind I and IB, QB their complements. Returns (ok, clock frequency, reason)."""
+def _last_periods(time, clock, vdd, periods):
+    """The clock's period and its last periods: (period, start, keep), keep selecting the time points in them."""
     edges = crossings(time, clock, vdd / 2, True)
     if len(edges) < periods + 2:
         raise MeasureError(f"{len(edges)} clock edges, fewer than the {periods + 2} needed")
     period = float(np.median(np.diff(edges[-periods:])))
     start, stop = edges[-periods - 1], edges[-1]
-    keep = (time >= start) & (time <= stop)
+    return period, start, (time >= start) & (time <= stop)
+
+
+def divides(time, clock, outputs, vdd, periods=32):
+    """Whether I, IB, Q and QB are full-swing square waves at half the clock over its last periods, with Q a
+    quarter of their own period behind I and IB, QB their complements. Returns (ok, clock frequency, reason)."""
+    period, start, keep = _last_periods(time, clock, vdd, periods)
     t = time[keep]
     waves = {name: x[keep] for name, x in outputs.items()}
 
@@ -105,12 +110,7 @@ def ring_divides(time, clock, outputs, vdd, periods=64):
     """Whether the eight outputs of divider4 are full-swing square waves at a quarter of the clock with about 50%
     duty, rising in the order of RING half a clock period apart, over the clock's last periods.
     Returns (ok, clock frequency, reason, timing), timing holding the spacings and duties of a dividing run."""
-    edges = crossings(time, clock, vdd / 2, True)
-    if len(edges) < periods + 2:
-        raise MeasureError(f"{len(edges)} clock edges, fewer than the {periods + 2} needed")
-    period = float(np.median(np.diff(edges[-periods:])))
-    start, stop = edges[-periods - 1], edges[-1]
-    keep = (time >= start) & (time <= stop)
+    period, start, keep = _last_periods(time, clock, vdd, periods)
     t = time[keep]
     waves = {name: outputs[name][keep] for name in RING}
     cycles = periods // 4

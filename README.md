@@ -265,7 +265,9 @@ Each eight-path tone transient took 258 s to 362 s of ngspice analysis time on o
 host (319 s at tt), each response transient 242 s to 390 s and each two-tone transient, at reltol = 1e-4, 536 s to
 658 s. The plan's 2.5 CPU minutes for a tone run at tt is missed (eight-path notes, Design failures). After that run
 .ci/run gives the eight-path configuration 5 cores and the four-path one 3, since the eight-path runs take more core
-time; with about 25,000 core-seconds of runs on 8 cores, CI stays near an hour.
+time. The CI run of commit 6a56f46, with that split and the same circuits, took 52 min 50 s: 3137 s for
+signoff/mixer.toml on 3 cores and 3096 s for signoff/mixer8.toml on 5, still over the 30 minutes because of the
+eight-path configuration.
 
 ## Ports
 

@@ -57,7 +57,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -100 0 0 {name=XC0[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 -100 0 0 {name=XC0[35:0] model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_wire.sym} 700 -200 0 0 {name=l1 lab=G0}
 C {lab_pin.sym} 900 -150 0 1 {name=l2 lab=B0}
 C {lab_pin.sym} 1080 -200 0 0 {name=l3 lab=L1B}
@@ -103,7 +103,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=XC1[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -100 0 0 {name=XC1[35:0] model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -360 0 0 {name=l4 lab=VDD}
 C {lab_wire.sym} 1380 -200 0 0 {name=l5 lab=G1}
 C {lab_pin.sym} 1580 -150 0 1 {name=l6 lab=B1}
@@ -150,7 +150,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -100 0 0 {name=XC2[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -100 0 0 {name=XC2[35:0] model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1980 -360 0 0 {name=l8 lab=VDD}
 C {lab_wire.sym} 2060 -200 0 0 {name=l9 lab=G2}
 C {lab_pin.sym} 2260 -150 0 1 {name=l10 lab=B2}
@@ -197,7 +197,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 -100 0 0 {name=XC3[35:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 -100 0 0 {name=XC3[35:0] model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2660 -360 0 0 {name=l12 lab=VDD}
 C {lab_wire.sym} 2740 -200 0 0 {name=l13 lab=G3}
 C {lab_pin.sym} 2940 -150 0 1 {name=l14 lab=B3}

@@ -10,8 +10,8 @@ set swdef [device sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 16]
 # last driver stage 18/0.15 and 12/0.15: gate edges of about 50 ps into the switch
 set mndef [device sky130_fd_pr__nfet_01v8 w 3 l 0.15 nf 4]
 set mpdef [device sky130_fd_pr__pfet_01v8 w 3 l 0.15 nf 6]
-# 1.82 pF unit, 36 a path for 66 pF
-set capdef [device sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
+# 1.70 pF unit, 36 a path for 61 pF
+set capdef [device sky130_fd_pr__cap_mim_m3_1 w 29 l 29]
 # RF bleed 19.5 kohm at one of the kit's drawn widths
 set rdef [device sky130_fd_pr__res_high_po_1p41 w 1.41 l 83.6]
 

@@ -96,8 +96,10 @@ def _cells(nets):
 
 
 def _deck(title, ctx, body, control):
+    # the configuration runs its transients on KLU, which breaks .noise
     return f"""* murquadmix model bench: {title}
 .include {ctx['header']}
+.option sparse
 .include {ctx['netlist']}
 .include {ctx['root']}/spice/mixer.spice
 
@@ -106,6 +108,7 @@ vdd vdd 0 {{vdd}}
 
 .control
 {control}
+rusage time
 .endc
 .end
 """
@@ -198,7 +201,8 @@ def buffer_sweep_deck(ctx, which):
     control = f"""op
 noise {'v(ip,in)' if which == 'i' else 'v(qp,qn)'} vd dec {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}
 setplot noise1
-write buffer_{which}_sweep.raw inoise_spectrum"""
+write buffer_{which}_sweep.raw inoise_spectrum
+rusage time"""
     return f"{head}.control\n{control}\n.endc\n.end\n"
 
 
@@ -216,6 +220,7 @@ vrf src 0 0
 .control
 tran 1p {LO_STOP:g} 0 2p
 write lo.raw v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3)
+rusage time
 .endc
 .end
 """

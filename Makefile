@@ -3,7 +3,7 @@ SHELL := bash
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := divider phase_gen lo_driver switch_core if_buffer bias divider4 phase_gen8 lo_driver8 switch_core8 hr_buffer
+CELLS := divider phase_gen lo_driver switch_core if_buffer bias divider4 phase_gen8 lo_driver8 switch_core8 hr_buffer decap
 NETLISTS := $(patsubst %,build/%.spice,$(CELLS))
 PYTHON ?= python3
 

@@ -1,10 +1,21 @@
 * murquadmix startup8: the eight-path mixer, 10 us supply ramp, then enable low and high again, clock held static
 .include ../spice/mixer8.spice
 
+* bench supply through a bond wire (1 nH, 0.1 ohm) to the VDD pin
+vsup supply 0 pwl(0 0 10u {vdd})
+lbond supply bond 1n
+rbond bond vdd 0.1
+
 * enable follows the supply, drops at 25 us and returns at 30 us
-vsup vdd 0 pwl(0 0 10u {vdd})
 ven en_open 0 pwl(0 0 10u {vdd} 25u {vdd} 25.01u 0 30u 0 30.01u {vdd})
 ren en_open en 1k
+
+* The LO edges that EN starts last about 30 ps and fall within tens of ns of 30 us. This unconnected pulse
+* train puts a breakpoint every tbound from 29.995 us to 30.045 us, so the solver can't step over them there
+* and keeps its 20 ns bound everywhere else.
+.param tbound=20p
+vbound bound 0 pulse(0 1 29.995u {tbound} {tbound} {tbound} {4*tbound} {floor(50n/(4*tbound)+0.5)})
+rbound bound 0 1meg
 
 * clock parked with CK_P low
 vckp ckp_open 0 0
@@ -22,10 +33,11 @@ cin in 0 1p
 cqp qp 0 1p
 cqn qn 0 1p
 
-.save v(vdd) v(en) i(vsup) v(ip) v(in) v(qp) v(qn)
+.save v(supply) v(vdd) v(en) i(vsup) v(ip) v(in) v(qp) v(qn)
 
 .control
 tran 1n 45u 0 20n
-write startup8.raw v(vdd) v(en) i(vsup) v(ip) v(in) v(qp) v(qn)
+write startup8.raw v(supply) v(vdd) v(en) i(vsup) v(ip) v(in) v(qp) v(qn)
+rusage time
 .endc
 .end

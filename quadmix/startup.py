@@ -19,29 +19,42 @@ def _first_crossing(time, x, level, after, rising):
     return time[k - 1] + (level - x[k - 1]) * (time[k] - time[k - 1]) / (x[k] - x[k - 1])
 
 
-def _settled(time, current, end):
-    """Mean current over the last AVERAGE_S before end."""
-    average_time, (tail,) = clip(time, [current], end - AVERAGE_S, end)
+def _settled(time, x, end):
+    """Mean of x over the last AVERAGE_S before end."""
+    average_time, (tail,) = clip(time, [x], end - AVERAGE_S, end)
     return mean(average_time, tail)
 
 
 def _settling(time, current, begin, end, final):
-    """Time from begin to the last exit from a 5% band around final, or None if still outside at the end."""
+    """Time from begin to the last entry into a 5% band around final, or None if still outside at the end."""
     inside = (time >= begin) & (time <= end)
     outside = np.flatnonzero(inside & (np.abs(current - final) > BAND * final))
-    if outside.size and time[outside[-1]] >= end - AVERAGE_S / 10:
+    if not outside.size:
+        return 0.0
+    k = outside[-1]
+    if time[k] >= end - AVERAGE_S / 10:
         return None
-    last = time[outside[-1]] if outside.size else begin
-    return max(last - begin, 0.0)
+
+    # the entry is interpolated, since the solver's steps far from EN are up to 20 ns long
+    edge = final * (1 + np.copysign(BAND, current[k] - final))
+    entry = time[k] + (edge - current[k]) * (time[k + 1] - time[k]) / (current[k + 1] - current[k])
+    return max(entry - begin, 0.0)
+
+
+def _pin_excursion(time, pin, begin, end):
+    """Droop and overshoot of the pin voltage after begin, from its mean over the last AVERAGE_S before end."""
+    settled = _settled(time, pin, end)
+    after = pin[time > begin]
+    return settled - after.min(), after.max() - settled
 
 
 def startup(raw, floor):
-    """Settling and overshoot of the supply current after the VDD ramp and after EN rises again.
+    """Settling and overshoot of the bench supply's current after the VDD ramp and after EN rises again.
 
     A part whose settled current stays below floor (A) never started, so its settling time is left out
     and the reason goes to stderr, which fails the row and not the run.
     """
-    time, supply, enable = raw.time, raw["v(vdd)"], raw["v(en)"]
+    time, supply, pin, enable = raw.time, raw["v(supply)"], raw["v(vdd)"], raw["v(en)"]
     current = -raw["i(vsup)"]
     level = supply.max()
 
@@ -78,4 +91,8 @@ def startup(raw, floor):
 
     idle_time, (idle,) = clip(time, [current], disabled + (enabled - disabled) / 2, enabled)
     figures["idle_ua"] = mean(idle_time, idle) * 1e6
+
+    droop, overshoot = _pin_excursion(time, pin, enabled, time[-1])
+    figures["vdd_pin_droop_mv"] = droop * 1e3
+    figures["vdd_pin_overshoot_mv"] = overshoot * 1e3
     return figures

@@ -26,6 +26,7 @@ xroutes L0B L1B L2B L3B L4B L5B L6B L7B B0 B1 B2 B3 B4 B5 B6 B7 VSS routes8
 xbias EN VBP VDD VSS bias
 xbufi B7 B3 B0 B4 B1 B5 IP IN VBP EN VDD VSS hr_buffer
 xbufq B5 B1 B6 B2 B7 B3 QP QN VBP EN VDD VSS hr_buffer
+xdecap VDD VSS decap
 
 .ends mixer8
 

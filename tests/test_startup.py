@@ -6,13 +6,18 @@ from conftest import run_cli, run_module, write_raw
 FLOOR = ["--floor-ma", 0.5]
 
 
-def supply_case(settle_vdd, settle_en, restart_level=1.0, end=45e-6, running=2.1e-3, overshoot=0.0):
+def supply_case(settle_vdd, settle_en, restart_level=1.0, end=45e-6, running=2.1e-3, overshoot=0.0, points=45001,
+                pin_events=()):
     """Supply ramp to 1.8 V at 10 us, enable low from 25 us to 30 us, current settling exponentially.
 
-    overshoot adds a peak of that share of the running current 0.5 us after EN rises.
+    overshoot adds a peak of that share of the running current 0.5 us after EN rises. Each pin event (time, volts)
+    adds a short pulse of that height to the VDD pin, which otherwise follows the bench supply.
     """
-    time = np.linspace(0, end, 45001)
+    time = np.linspace(0, end, points)
     supply = np.clip(time / 10e-6, 0, 1) * 1.8
+    pin = supply.copy()
+    for at, height in pin_events:
+        pin = pin + height * np.exp(-(((time - at) / 20e-9) ** 2))
     enable = np.where((time > 25e-6) & (time < 30e-6), 0.0, supply)
     powered = 9e-6
 
@@ -25,7 +30,7 @@ def supply_case(settle_vdd, settle_en, restart_level=1.0, end=45e-6, running=2.1
     current = current + np.where(time >= 30e-6, approach(30e-6, settle_en, restart_level * running), 0.0)
     current = current + 1e-7
     current = current + overshoot * running * np.exp(-(((time - 30.5e-6) / 20e-9) ** 2))
-    return {"time": time, "v(vdd)": supply, "v(en)": enable, "i(vsup)": -current}
+    return {"time": time, "v(supply)": supply, "v(vdd)": pin, "v(en)": enable, "i(vsup)": -current}
 
 
 def run_startup(path, capsys, *extra):
@@ -61,6 +66,38 @@ def test_peak_after_enable(tmp_path, capsys, overshoot):
     code, figures, err = run_startup(raw, capsys)
     assert code == 0, err
     assert figures["peak_ratio"] == pytest.approx(1 + overshoot, abs=0.02)
+
+
+def test_settling_between_coarse_steps(tmp_path, capsys):
+    # 20 ns steps, as the solver takes them away from EN
+    raw = write_raw(tmp_path / "startup.raw", supply_case(1.234e-6, 0.3e-6, points=2251))
+    code, figures, err = run_startup(raw, capsys)
+    assert code == 0, err
+    assert figures["settle_vdd_us"] == pytest.approx(1.234, abs=0.003)
+
+
+@pytest.mark.parametrize("events", [
+    [(30.5e-6, -0.004), (31e-6, -0.012), (32e-6, 0.005), (33e-6, 0.002)],
+    [(30.5e-6, 0.002), (31e-6, 0.005), (32e-6, -0.012), (33e-6, -0.004)],
+])
+def test_pin_excursion_after_enable(tmp_path, capsys, events):
+    # the deeper dip before EN rises is not counted
+    case = supply_case(2e-6, 0.2e-6, pin_events=[(20e-6, -0.05), *events])
+    raw = write_raw(tmp_path / "startup.raw", case)
+    code, figures, err = run_startup(raw, capsys)
+    assert code == 0, err
+    assert figures["vdd_pin_droop_mv"] == pytest.approx(12.0, abs=0.05)
+    assert figures["vdd_pin_overshoot_mv"] == pytest.approx(5.0, abs=0.05)
+    assert figures["peak_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("vector", ["v(vdd)", "v(supply)"])
+def test_missing_supply_vector_fails(tmp_path, capsys, vector):
+    case = supply_case(2e-6, 2e-6)
+    del case[vector]
+    raw = write_raw(tmp_path / "startup.raw", case)
+    code, figures, err = run_startup(raw, capsys)
+    assert code == 1 and not figures and vector in err
 
 
 def test_dead_restart_leaves_settling_out(tmp_path, capsys):

@@ -36,6 +36,9 @@ def _parser():
     parser.add_argument("--tones", type=_numbers, help="IF offsets of the RF tones above the LO in Hz, comma separated")
     parser.add_argument("--gates",
                         help="tone, tone8: the switch gate vectors in phase order (four, or eight), comma separated")
+    parser.add_argument("--drift-start", type=float, metavar="T0",
+                        help="tone8: the drift compares the windows [T0, T0 + 1 us] and [T0 + 0.5 us, T0 + 1.5 us] "
+                             "(default T0 1.5 us before the end of --window)")
     parser.add_argument("--vtn", type=float, default=0.3, help="tone: switch threshold in V")
     parser.add_argument("--vdd", type=float, help="tone: supply in V (default the mean of v(vdd))")
     parser.add_argument("--floor-ma", type=float, help="startup: least settled supply current of a running bias, in mA")
@@ -56,6 +59,8 @@ def figures(args):
         raise ValueError("--margins is for tone and twotone")
     if args.zin and args.bench not in ("tone", "response"):
         raise ValueError("--zin is for tone and response")
+    if args.drift_start is not None and args.bench != "tone8":
+        raise ValueError("--drift-start is for tone8")
     if args.raw:
         path = args.raw
     elif os.environ.get("SIGNOFF_DIR"):
@@ -102,7 +107,7 @@ def figures(args):
             if len(gates) != paths:
                 raise ValueError(f"--gates of {args.bench} needs {count} vectors, got {len(gates)}")
         if args.bench == "tone8":
-            return measure.tone8(raw, args.lo, args.window, gates, args.vtn, args.vdd)
+            return measure.tone8(raw, args.lo, args.window, gates, args.vtn, args.vdd, args.drift_start)
         results = measure.tone(raw, args.lo, args.rf, args.window, gates, args.vtn, args.vdd)
         if args.zin:
             results.update(measure.impedance_figures(raw, args.lo, args.rf, args.window))

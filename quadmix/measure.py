@@ -87,6 +87,8 @@ def tone(raw, lo, rf, window, gates=None, vtn=0.3, vdd=None):
 # the eight-path tone bench: LO harmonic and IF offset of the wanted tone, the second fundamental tone and the
 # third- and fifth-harmonic tones
 HARMONIC_TONES = {"wanted": (1, 2e6), "second": (1, 4e6), "third": (3, 3e6), "fifth": (5, 1e6)}
+DRIFT_SPAN = 1e-6
+DRIFT_STEP = 0.5e-6
 
 
 def pole_through(first, second):
@@ -103,15 +105,24 @@ def pole_through(first, second):
     return gain
 
 
-def tone8(raw, lo, window, gates=None, vtn=0.3, vdd=None):
+def drift_windows(start):
+    """The eight-path drift pair: two whole windows of DRIFT_SPAN, DRIFT_STEP apart, the first from start."""
+    return (start, start + DRIFT_SPAN), (start + DRIFT_STEP, start + DRIFT_STEP + DRIFT_SPAN)
+
+
+def tone8(raw, lo, window, gates=None, vtn=0.3, vdd=None, drift_start=None):
     """Gain, image rejection and third- and fifth-harmonic rejection of the eight-path mixer. HR3 and HR5 are the
     fundamental's gain at the harmonic tone's IF (single pole through the two fundamental tones) over the harmonic
-    tone's conversion gain, on differential I and on differential Q, and the worse of the two."""
+    tone's conversion gain, on differential I and on differential Q, and the worse of the two. The drift compares
+    the wanted tone over the pair of drift_windows(drift_start), by default the pair that ends with the window."""
     time, source, in_phase, quadrature = _baseband(raw, window)
     span = time[-1] - time[0]
     offsets = {name: offset for name, (_, offset) in HARMONIC_TONES.items()}
     for offset in offsets.values():
         on_bin(offset, span)
+    if drift_start is None:
+        drift_start = window[1] - DRIFT_STEP - DRIFT_SPAN
+    pair = drift_windows(drift_start)
     sources = dict(zip(HARMONIC_TONES, fit_tones(time, source, [n * lo + f for n, f in HARMONIC_TONES.values()])))
 
     wanted, image = _sidebands(time, in_phase, quadrature, offsets["wanted"])
@@ -120,8 +131,7 @@ def tone8(raw, lo, window, gates=None, vtn=0.3, vdd=None):
         "gain_db": _db(amplitude(time, in_phase, offsets["wanted"]) / sources["wanted"]),
         "gain4_db": _db(amplitude(time, in_phase, offsets["second"]) / sources["second"]),
         "irr_db": _db(abs(wanted) / abs(image)),
-        "drift_pct": drift(time, in_phase, offsets["wanted"],
-                           [offset for name, offset in offsets.items() if name != "wanted"]),
+        "drift_pct": _drift8(raw, pair, offsets),
         "power_mw": _power_mw(raw, window),
         "vopen_mv": sources["wanted"] * 1e3,
     }
@@ -158,17 +168,26 @@ def gate_gap(time, gate, following, vtn):
     return float(np.min(gaps))
 
 
-def drift(time, x, frequency, others=()):
-    """Change of the tone's amplitude from the first half of the window to the second, in percent of the second.
-    Tones at the other frequencies are fitted over the whole window and taken out first, since a half window puts
-    some of them off its bins (a fit in each half would be ill-conditioned against the LO ripple)."""
-    if others:
-        phasors = fit_phasors(time, x, others)
-        x = x - np.real(sum(p * np.exp(2j * np.pi * f * time) for p, f in zip(phasors, others)))
-    middle = (time[0] + time[-1]) / 2
-    halves = [clip(time, [x], *ends) for ends in ((time[0], middle), (middle, time[-1]))]
-    first, second = (amplitude(half_time, half_x, frequency) for half_time, (half_x,) in halves)
+def drift(time, x, frequency, windows=None):
+    """Change of the tone's amplitude from the first window to the second, in percent of the second. The windows
+    default to the two halves of time."""
+    if windows is None:
+        middle = (time[0] + time[-1]) / 2
+        windows = ((time[0], middle), (middle, time[-1]))
+    cuts = [clip(time, [x], *ends) for ends in windows]
+    first, second = (amplitude(cut_time, cut_x, frequency) for cut_time, (cut_x,) in cuts)
     return abs(second - first) / second * 100
+
+
+def _drift8(raw, windows, offsets):
+    # the bench's tones and their products lie on the integer-MHz grid, which is orthogonal only over whole
+    # microseconds
+    for ends in windows:
+        for offset in offsets.values():
+            on_bin(offset, ends[1] - ends[0])
+    start, end = min(ends[0] for ends in windows), max(ends[1] for ends in windows)
+    time, (positive, negative) = clip(raw.time, [raw["v(ip)"], raw["v(in)"]], start, end)
+    return drift(time, positive - negative, offsets["wanted"], windows)
 
 
 def one_pole(frequency, gain, pole):

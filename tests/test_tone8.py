@@ -43,7 +43,7 @@ def test_wanted_tone_and_plan_rejection(tone8_raw, figures):
     assert result["hr3_db"] == pytest.approx(47.8, abs=0.1)
     assert result["hr5_db"] == pytest.approx(52.3, abs=0.1)
     assert result["power_mw"] == pytest.approx(1.8 * 3.5, rel=1e-6)
-    # the harmonic residues at 1 MHz and 3 MHz are off the bins of a half window, and must not read as drift
+    # the other three tones must not read as drift of the wanted one
     assert result["drift_pct"] < 0.01
 
 

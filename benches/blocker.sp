@@ -13,7 +13,8 @@ vblk s1 0 sin(0 {sqrt(0.4*pow(10, pblk_dbm/10))} {flo+fblk})
 .save v(src) v(rf) v(ip) v(in) v(qp) v(qn)
 
 .control
-tran 5p 1.5u 0 20p
+* the tone bench's step bound and window (design notes, Convergence)
+tran 5p 1.3u 0 10p
 write blocker.raw v(src) v(rf) v(ip) v(in) v(qp) v(qn)
 rusage time
 .endc

@@ -17,7 +17,8 @@ vrf src 0 0
 
 .control
 option reltol=1e-4
-tran 5p 1.5u 0 20p
+* the tone bench's step bound and window (design notes, Convergence)
+tran 5p 1.3u 0 10p
 write psrr.raw v(vdd) v(ip) v(in) v(qp) v(qn)
 rusage time
 .endc

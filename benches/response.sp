@@ -8,7 +8,8 @@ vsup vdd 0 {vdd}
 .save v(src) v(rf) v(ip) v(in) v(qp) v(qn)
 
 .control
-tran 5p 1.5u 0 20p
+* the tone bench's step bound and window (design notes, Convergence)
+tran 5p 1.3u 0 10p
 write response.raw v(src) v(rf) v(ip) v(in) v(qp) v(qn)
 rusage time
 .endc

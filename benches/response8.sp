@@ -8,7 +8,8 @@ vsup vdd 0 {vdd}
 .save v(src) v(rf) v(ip) v(in) v(qp) v(qn)
 
 .control
-tran 5p 1.5u 0 20p
+* 5 ps step bound: at 10 ps the bandwidth at slow_hot read 17 kHz above the refined runs (design notes, Convergence)
+tran 5p 1.3u 0 5p
 write response8.raw v(src) v(rf) v(ip) v(in) v(qp) v(qn)
 rusage time
 .endc

@@ -20,7 +20,9 @@ vrf src 0 sin(0 {vtone} {frf})
 .save @m.xdut.xbufi.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufq.xm3.msky130_fd_pr__pfet_01v8[id]
 
 .control
-tran 5p 1.5u 0 20p
+* 10 ps step bound: at 20 ps the worst mismatch samples read 2 dB to 3 dB of image rejection away from a refined
+* run (design notes, Convergence); the window opens at 0.3 us, once the slowest corner has settled
+tran 5p 1.3u 0 10p
 write tone.raw v(src) v(rf) v(ip) v(in) v(qp) v(qn) v(vdd) i(vsup) v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) @m.xdut.xbufi.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufi.xm2.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbufq.xm2.msky130_fd_pr__pfet_01v8[vth] v(xdut.vbp) @m.xdut.xbias.xm1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufi.xm3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbufq.xm3.msky130_fd_pr__pfet_01v8[id]
 rusage time
 .endc

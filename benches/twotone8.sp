@@ -14,7 +14,9 @@ vrf2 s1 0 sin(0 20m {flo+3meg})
 .control
 * as in the four-path bench, the floor must sit 20 dB under the IM3 products, which reltol = 1e-3 does not give
 option reltol=1e-4
-tran 5p 1.5u 0 20p
+* trtol = 1, as in the four-path bench (design notes, Convergence)
+option trtol=1
+tran 5p 1.3u 0 20p
 write twotone8.raw v(src) v(ip) v(in) v(qp) v(qn) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7)
 rusage time
 .endc

@@ -53,5 +53,6 @@ while ratio < 2.05
     let ratio = ratio + 0.1
     let run = run + 1
 end
+rusage time
 .endc
 .end

@@ -54,5 +54,6 @@ while ratio < 3.55
     let ratio = ratio + 0.1
     let run = run + 1
 end
+rusage time
 .endc
 .end

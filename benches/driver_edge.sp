@@ -24,5 +24,6 @@ rrf rf 0 50
 .control
 tran 1p 20n 0 2p
 write driver_edge.raw v(vdd) v(a) v(y) v(g)
+rusage time
 .endc
 .end

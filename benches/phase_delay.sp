@@ -38,5 +38,6 @@ xd3 p3 x3 vdd 0 driver_input
 .control
 tran 1p 40n 0 2p
 write phase_delay.raw v(vdd) v(i_open) v(ib_open) v(q_open) v(qb_open) v(i) v(ib) v(q) v(qb) v(p0) v(p1) v(p2) v(p3)
+rusage time
 .endc
 .end

@@ -18,7 +18,8 @@ ren en_open en 1k
 
 xdut ck_p ck_n en i ib q qb vdd 0 divider
 
-* next stage: the four NOR3 gates of phase_gen, enabled, each output on a 20 fF route
+* load: schematic copies of the four NOR3 gates of phase_gen, enabled, each NOR output on a 20 fF route; lighter than
+* the drawn phase_gen with its four lo_driver in the mixer (LO chain notes, Drawn cells)
 .subckt nor3 a b c y vdd vss
 xmp0 n1 c vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xmp1 n2 b n1 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16

@@ -255,3 +255,22 @@ covers each finding in this repository; the figures are from the CI run of commi
      - ``tests/faults/combiner_weights.patch`` on the drawn hr_buffer, the [[fault]] on row hr3_typical of
        ``signoff/mixer8.toml``: HR3 12.4 dB at tt, caught. ``tests/test_tone8.py``:
        test_swapped_weights_leave_the_third_harmonic and test_worse_channel_is_read.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Divider clock stated for schematic NOR3 loads, lighter than the drawn phase generator; 40 dB image
+       rejection claimed without its corner (tt).
+     - minor
+     - Load and corner named, failing cases stated.
+     - README, datasheet, LO chain notes.

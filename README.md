@@ -70,8 +70,9 @@ whose extraction the figure was simulated with.
 | LO leakage at the RF pin into 50 ohm, 8xLO (dBm, own row) | ≤ -30 | core, LO chain | -34.7 | -32.2 | -31.8 | -38.2 | -35.9 |
 | LO leakage at LO, 2xLO and 3xLO, worst of 6 mismatch samples (dBm, own rows) | ≤ -65, -65, -60 | core, LO chain | -75.6, -75.2, -64.5 | | | | |
 
-The gain spread over the corners is 0.95 dB (limit 3 dB). The 20 mismatch samples read 40.2 dB to 57.0 dB of image
-rejection, so the 40 dB stretch row is met, by 0.2 dB. The model's gain lies 0.03 dB above the transistors' at tt,
+The gain spread over the corners is 0.95 dB (limit 3 dB). The 20 mismatch samples at tt read 40.2 dB to 57.0 dB of
+image rejection, so the 40 dB stretch row is met at tt, by 0.2 dB. It fails at slow_cold, where some mismatch
+samples read under 40 dB, none under 30 dB. The model's gain lies 0.03 dB above the transistors' at tt,
 and the noise figure meets its 11 dB stretch row at every corner, worst at slow_hot, where the buffer makes half of
 the noise (model notes). The three faults of the whole mixer fail their rows: the swapped quadrature nets fail
 function_typical, the missing start-up injector fails startup, and the twentyfold narrower switch (schematic and
@@ -82,11 +83,14 @@ The drawn cells, each judged alone on its extraction by its own configuration:
 | Cell | Size (µm) | DRC, LVS, extraction, LEF | Row | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | switch_core | 390.3 × 443.9 | pass (157 devices, 11 ports) | -3 dB bandwidth (MHz) | ≥ 5 | 7.22 | 6.19 | 5.62 | 8.81 | 8.06 |
-| divider | 34.0 × 45.0 | pass (34 devices, 9 ports) | highest toggling clock (MHz) | ≥ 1123 | 2160 | 1469 | 1469 | 2937 | 2678 |
+| divider | 34.0 × 45.0 | pass (34 devices, 9 ports) | highest toggling clock, outputs loaded by schematic copies of the four NOR3 gates and 10 fF (MHz) | ≥ 1123 | 2160 | 1469 | 1469 | 2937 | 2678 |
 | phase_gen | 31.4 × 18.1 | pass (26 devices, 11 ports) | largest difference of the four phase delays (ps) | ≤ 2 | 0.71 | 1.02 | 0.75 | 0.62 | 0.52 |
 | lo_driver | 18.0 × 7.6 | pass (6 devices, 4 ports) | slower output edge, 20% to 80% (ps) | ≤ 150 | 75.1 | 96.9 | 104.9 | 59.7 | 70.5 |
 
-The divider is stepped in tenths of 863.84 MHz, so its figure is the highest step at which it still divides. The
+The divider is stepped in tenths of 863.84 MHz, so its figure is the highest step at which it still divides. Its
+load on that bench is lighter than in the mixer: with the drawn phase generator, the routes and the four drawn LO
+drivers as its load, the extracted divider fails at 1.6 times the clock at slow_cold, and in the whole mixer it fails
+at 1.5 times the clock at slow_cold (LO chain notes, Drawn cells). The
 layout faults fail LVS: one capacitor unit on the wrong path in the switch core, and one NOR gate of phase_gen drawn
 with its inputs in the wrong stack order.
 

@@ -18,7 +18,7 @@ schematics in every run. The ngspice runs use the kit's models at the five corne
 
 - Conversion gain of 15.7 dB at tt and at least 15.1 dB over process, 1.62 V to 1.98 V and −40 °C to
   125 °C, from the source's open-circuit voltage to differential I
-- Image rejection of at least 40.2 dB untrimmed over 20 mismatch samples
+- Image rejection of at least 40.2 dB untrimmed over 20 mismatch samples at tt
 - IF bandwidth of at least 5.0 MHz at every corner
 - SSB noise figure of 8.3 dB at tt and at most 10.2 dB at every corner (model estimate)
 - In-band IIP3 of at least −8.8 dBm, IIP2 of at least 34 dBm over 20 mismatch samples

@@ -17,7 +17,7 @@ schematics in every run. The ngspice runs use the kit's models at the five corne
 
 - Conversion gain of {{gain_tt}} dB at tt and at least {{gain_min}} dB over process, 1.62 V to 1.98 V and −40 °C to
   125 °C, from the source's open-circuit voltage to differential I
-- Image rejection of at least {{irr_min}} dB untrimmed over 20 mismatch samples
+- Image rejection of at least {{irr_min}} dB untrimmed over 20 mismatch samples at tt
 - IF bandwidth of at least {{bandwidth_min}} MHz at every corner
 - SSB noise figure of {{nf_tt}} dB at tt and at most {{nf_max}} dB at every corner (model estimate)
 - In-band IIP3 of at least {{iip3_min}} dBm, IIP2 of at least {{iip2_worst}} dBm over 20 mismatch samples

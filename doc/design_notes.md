@@ -355,10 +355,11 @@ characterisation records. The run that made the signoff figures is named on the 
 their own commit. A figure that the template needs and no source gives stops the script.
 
 **Rows of the drawn LO cells.** Each drawn cell of the LO chain is judged alone on one figure that its function
-depends on, at every corner, on its extraction and with its next stage as the load. The divider_toggle bench steps the
-clock from 863.84 MHz to 3.5 times that in steps of a tenth, with each output loaded by the four NOR3 gates of the
-phase generator (enabled) and its 10 fF route, and the measurement (quadmix/edges.py) takes the highest clock below
-which every run gives full-swing I, IB, Q and QB at half the clock with Q a quarter of its period behind I. The limit,
+depends on, at every corner, on its extraction, loaded by schematic copies of its next stage's input devices and the
+estimated route. The divider_toggle bench steps the clock from 863.84 MHz to 3.5 times that in steps of a tenth, with
+each output loaded by schematic copies of the four NOR3 gates of the phase generator (enabled) and its 10 fF route,
+and the measurement (quadmix/edges.py) takes the highest clock below which every run gives full-swing I, IB, Q and QB
+at half the clock with Q a quarter of its period behind I. The limit,
 1.3 × 863.84 MHz, keeps the margin of the Architecture's divider budget with the clock's own 50 ps edges. The
 phase_delay bench drives phase_gen from ideal quadrature sources through 1 kohm, with edges centred on their instants,
 and loads each phase with a driver's first inverter and its 20 fF route. Its row holds the largest difference between

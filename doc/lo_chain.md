@@ -92,13 +92,13 @@ The testbench's transient takes 8 s to 9 s of ngspice CPU time (`rusage`) for 60
 
 The three cells are drawn in Magic (layout notes, LO chain), and every whole-mixer bench simulates their extraction.
 Each cell also has a configuration of its own (signoff/divider.toml, signoff/phase_gen.toml, signoff/lo_driver.toml)
-that signs off its layout and judges one figure on its extraction alone, with its next stage as the load. The
-reasons for the three limits are in those configurations and in the design notes (Rows of the drawn LO cells). The
-figures below are from the CI run of commit dce90aa.
+that signs off its layout and judges one figure on its extraction alone, loaded by schematic copies of its next
+stage's input devices and the estimated route. The reasons for the three limits are in those configurations and in the
+design notes (Rows of the drawn LO cells). The figures below are from the CI run of commit dce90aa.
 
 | Figure | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| divider: highest clock at which it divides (MHz) | ≥ 1123 | 2160 | 1469 | 1469 | 2937 | 2678 |
+| divider: highest clock at which it divides, outputs loaded by schematic copies of the four NOR3 gates and 10 fF (MHz) | ≥ 1123 | 2160 | 1469 | 1469 | 2937 | 2678 |
 | phase_gen: largest difference of the four phases' delays from their starting input (ps) | ≤ 2 | 0.71 | 1.02 | 0.75 | 0.62 | 0.52 |
 | phase_gen: delay from the starting input's fall to the phase's rise (ps) | | 148.6 | 233.1 | 174.8 | 124.3 | 114.0 |
 | phase_gen: delay from the ending input's rise to the phase's fall (ps) | | 100.2 | 103.4 | 128.5 | 82.8 | 96.1 |
@@ -108,12 +108,17 @@ figures below are from the CI run of commit dce90aa.
 | lo_driver: slower output edge (ps) | ≤ 150 | 75.1 | 96.9 | 104.9 | 59.7 | 70.5 |
 | lo_driver: delay from A rising to Y falling (ps) | | 218.2 | 308.4 | 293.2 | 170.5 | 182.8 |
 
-On its extraction the divider divides up to 1.70 times the LO clock at the slow corners, against 2.50 times (2160 MHz)
-as a schematic with the same bench (`signoff sim` of divider_toggle with --schematic at slow_cold, on the tree after
-commit 7e394c5). Each of its outputs
-carries 21.5 fF of wire inside the cell. In the whole mixer the extracted chain gives the four gate pulses widths that
-differ by 0.6 ps to 3.6 ps over the corners, where the schematics gave identical ones, and narrows the conduction window
-at slow_hot from 0.230 to 0.223 of the period, which takes the bandwidth there to 5.01 MHz (README, Results).
+On its extraction, with each output loaded by schematic copies of the phase generator's NOR3 gates and 10 fF, the
+divider divides up to 1.70 times the LO clock at the slow corners, against 2.50 times (2160 MHz) as a schematic with
+the same bench (`signoff sim` of divider_toggle with --schematic at slow_cold, on the tree after commit 7e394c5). Each
+of its outputs carries 21.5 fF of wire inside the cell. Its load in the mixer is heavier than that bench's: the drawn
+phase generator adds 11.4 fF to 11.6 fF of wire to each input (layout notes, Extraction of the LO chain) and drives
+the four drawn LO drivers. With the drawn phase generator, the routes and the four drawn LO drivers as its load, the
+extracted divider fails at 1.6 times the clock at slow_cold, and in the whole mixer the divider fails at 1.5 times the
+clock at slow_cold. The 863.84 MHz clock divides at every corner. In the whole mixer the extracted chain gives the
+four gate pulses widths that differ by 0.6 ps to 3.6 ps over the corners, where the schematics gave identical ones,
+and narrows the conduction window at slow_hot from 0.230 to 0.223 of the period, which takes the bandwidth there to
+5.01 MHz (README, Results).
 
 ## Design history
 
